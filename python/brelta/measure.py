@@ -1,0 +1,135 @@
+# ============================================================================
+# measure.py  bitstream, spectrum and supply figures of Brelta runs
+# ============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate, signal
+
+
+class MeasureError(ValueError):
+    """A record that cannot give the figure asked for."""
+
+
+# ----------------------------------------------------------------------------
+# records
+# ----------------------------------------------------------------------------
+def read_columns(path, names):
+    """ngspice wrdata output as {name: column}; wrdata repeats the time before every vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if table.shape[0] == 0 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {table.shape[1]} columns, expected {2 * len(names)} for {names}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    columns = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = table[:, 2 * index + 1]
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def sample_bits(time, voltage, edges, threshold):
+    """Logic level of a waveform at each sampling instant, as 0 or 1."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) == 0:
+        raise MeasureError("no sampling instants")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("a sampling instant lies outside the record")
+    levels = np.interp(edges, time, voltage)
+    return (levels > threshold).astype(int)
+
+
+# ----------------------------------------------------------------------------
+# bitstream means
+# ----------------------------------------------------------------------------
+def _bipolar(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) == 0:
+        raise MeasureError("a bitstream is a non-empty sequence")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("a bitstream holds only 0 and 1")
+    return 2.0 * bits - 1.0
+
+
+def plain_mean(bits):
+    """Mean of the bitstream in units of full scale (+1 when every bit is 1)."""
+    return float(np.mean(_bipolar(bits)))
+
+
+def sinc3_weights(length):
+    """Weights of the longest sinc3 (three equal boxcars) that fits in length samples, summing to 1."""
+    box = (length + 2) // 3
+    if box < 1:
+        raise MeasureError("a sinc3 window needs at least one sample")
+    weights = np.convolve(np.convolve(np.ones(box), np.ones(box)), np.ones(box))
+    return weights / weights.sum()
+
+
+def sinc3_mean(bits):
+    """sinc3-weighted mean over the last samples of bits, in units of full scale."""
+    values = _bipolar(bits)
+    weights = sinc3_weights(len(values))
+    return float(np.dot(weights, values[len(values) - len(weights):]))
+
+
+def tracking_error_pct(windows):
+    """Largest |mean - input| in % of full scale over (bits, input) pairs, with the window's own weighting."""
+    if not windows:
+        raise MeasureError("no window to judge")
+    errors = [abs(sinc3_mean(bits) - expected) * 100.0 for bits, expected in windows]
+    return max(errors)
+
+
+# ----------------------------------------------------------------------------
+# spectrum
+# ----------------------------------------------------------------------------
+def sndr_db(values, rate, band, tone, spread=3):
+    """SNDR of a record in a band, with a Hann window; tone is the test frequency."""
+    values = np.asarray(values, dtype=float)
+    count = len(values)
+    if count < 1024 or not np.all(np.isfinite(values)):
+        raise MeasureError("an SNDR needs at least 1024 finite samples")
+    if not 0 < tone < band < rate / 2:
+        raise MeasureError("the tone must lie inside the band, and the band below half the rate")
+    window = signal.windows.hann(count, sym=False)
+    spectrum = np.abs(np.fft.rfft((values - values.mean()) * window)) ** 2
+    resolution = rate / count
+    top = int(math.floor(band / resolution))
+    peak = int(round(tone / resolution))
+    peak = peak - spread + int(np.argmax(spectrum[peak - spread:peak + spread + 1]))
+    tone_bins = np.arange(peak - spread, peak + spread + 1)
+    power = spectrum[tone_bins].sum()
+    noise_bins = np.setdiff1d(np.arange(spread, top + 1), tone_bins)
+    noise = spectrum[noise_bins].sum()
+    if noise <= 0:
+        raise MeasureError("no noise in the band")
+    return 10.0 * math.log10(power / noise)
+
+
+# ----------------------------------------------------------------------------
+# supply power
+# ----------------------------------------------------------------------------
+def average_power(time, sources, start, stop):
+    """Mean power delivered by supply sources over [start, stop].
+
+    sources holds (voltage, branch current) pairs as ngspice writes them, where a source that delivers power
+    shows a negative branch current.
+    """
+    time = np.asarray(time, dtype=float)
+    if not sources:
+        raise MeasureError("no supply source")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the power window lies outside the record")
+    grid = np.linspace(start, stop, 20001)
+    total = np.zeros_like(grid)
+    for voltage, current in sources:
+        total += -np.interp(grid, time, voltage) * np.interp(grid, time, current)
+    return float(integrate.trapezoid(total, grid) / (stop - start))

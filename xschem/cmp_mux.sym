@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 170 100 170 {}
+L 4 -100 -10 -100 170 {}
+L 4 100 -10 100 170 {}
+T {@symname} -60 175 0 0 0.3 0.3 {}
+T {@name} -60 -30 0 0 0.3 0.3 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=X1P dir=in}
+L 7 -120 10 -100 10 {}
+T {X1P} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=X1N dir=in}
+L 7 -120 30 -100 30 {}
+T {X1N} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=X2P dir=in}
+L 7 -120 50 -100 50 {}
+T {X2P} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=X2N dir=in}
+L 7 -120 70 -100 70 {}
+T {X2N} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=CALD dir=in}
+L 7 -120 90 -100 90 {}
+T {CALD} -95 84 0 0 0.2 0.2 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=CALB dir=in}
+L 7 -120 110 -100 110 {}
+T {CALB} -95 104 0 0 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=OUTP dir=out}
+L 7 120 10 100 10 {}
+T {OUTP} 50 4 0 0 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=OUTN dir=out}
+L 7 120 30 100 30 {}
+T {OUTN} 50 24 0 0 0.2 0.2 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=VDD dir=inout}
+L 7 -120 130 -100 130 {}
+T {VDD} -95 124 0 0 0.2 0.2 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=VSS dir=inout}
+L 7 -120 150 -100 150 {}
+T {VSS} -95 144 0 0 0.2 0.2 {}
