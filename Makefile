@@ -8,13 +8,14 @@ export PDK_ROOT PDK
 PYTHON      ?= python3
 XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
+KIT_CELLS   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 CELLS       := $(basename $(notdir $(wildcard cells/*.spice)))
 SCHEMATICS  := $(CELLS:%=xschem/%.sch)
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists clean
+.PHONY: all schematics netlists synth test clean
 
-all: netlists
+all: netlists synth
 
 # ----------------------------------------------------------------------------
 # leaf schematics
@@ -32,6 +33,33 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# controller
+# ----------------------------------------------------------------------------
+synth: build/synth/cal_ctrl.spice build/cosim/cal_ctrl.vvp
+
+build/synth/typ.lib:
+	@mkdir -p build/synth
+	cp $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+
+build/synth/cal_ctrl.json: rtl/cal_ctrl.sv synth/synth.ys build/synth/typ.lib
+	TMPDIR=/tmp yosys -q -s synth/synth.ys -l build/synth/yosys.log
+
+build/synth/cal_ctrl.spice: build/synth/cal_ctrl.json tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< --top cal_ctrl --out $@
+
+# The kit's timing checks use ifnone on edges, which Icarus skips with a warning.
+build/cosim/cal_ctrl.vvp: cosim/cal_ctrl_cosim.v build/synth/cal_ctrl.json
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ cosim/cal_ctrl_cosim.v build/synth/cal_ctrl.v \
+	    $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_udp.v > build/cosim/iverilog.log 2>&1
+
+# ----------------------------------------------------------------------------
+# tests
+# ----------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

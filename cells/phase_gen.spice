@@ -11,33 +11,36 @@ Xclkb clkb CLK VDD VSS sg13g2_inv_1
 Xclkn CLKN clkb VDD VSS sg13g2_buf_1 ; controller clock, rising when CLK falls
 
 * phase 1 latch half
-* The gap delay acts on the rising edge of the early phase alone, and the lead delay on the falling edge of
-* the late phase alone, so that each clock edge runs through one delay chain of each kind.
+* The gap stages are kit inverters loaded by MIM capacitors. Both delays run from the latch output at once,
+* so that a clock edge passes through one lead and one gap with nothing trailing: the transient cost of this cell
+* is set by how long some stage is switching after each edge.
 Xnor1 n1 clkb PH2 VDD VSS sg13g2_nor2_1 ; high only after phase 2 has fully opened
-Xg1a g1a n1 VDD VSS sg13g2_dlygate4sd3_1 ; four delay cells set the non-overlap gap
-Xg1b g1b g1a VDD VSS sg13g2_dlygate4sd3_1
-Xg1c g1c g1b VDD VSS sg13g2_dlygate4sd3_1
-Xg1d g1d g1c VDD VSS sg13g2_dlygate4sd1_1 ; trims the gap to 1 ns at ff, -40 C
-Xe1 PH1E n1 g1d VDD VSS sg13g2_and2_2 ; summing-node switches, opened first
-Xl1a l1a PH1E VDD VSS sg13g2_dlygate4sd3_1 ; two delay cells set the early-phase lead
-Xl1b l1b l1a VDD VSS sg13g2_dlygate4sd3_1
-Xp1 PH1 PH1E l1b VDD VSS sg13g2_or2_2
-Xp1b PH1B PH1E l1b VDD VSS sg13g2_nor2_2
+Xd1a d1a n1 VDD VSS sg13g2_inv_1
+Xd1b d1b d1a VDD VSS sg13g2_inv_1 ; lead tap, two bare inverters and the late gate
+Xd1c d1c d1b VDD VSS sg13g2_inv_1
+XCd1c d1c VSS cap_cmim w=10.6u l=10.6u ; 170 fF, most of the gap
+Xd1d d1d d1c VDD VSS sg13g2_inv_1 ; gap tap, 1 ns at ff, -40 C
+XCd1d d1d VSS cap_cmim w=10.6u l=10.6u
+Xe1 PH1E n1 d1d VDD VSS sg13g2_and2_2 ; rises after the gap, falls at once
+Xp1b PH1B PH1E d1b d1d VDD VSS sg13g2_o21ai_1 ; late phase, falls one lead after the early one
+Xp1 PH1 PH1B VDD VSS sg13g2_inv_2
 
 * phase 2 latch half
 Xnor2 n2 CLK PH1 VDD VSS sg13g2_nor2_1
-Xg2a g2a n2 VDD VSS sg13g2_dlygate4sd3_1
-Xg2b g2b g2a VDD VSS sg13g2_dlygate4sd3_1
-Xg2c g2c g2b VDD VSS sg13g2_dlygate4sd3_1
-Xg2d g2d g2c VDD VSS sg13g2_dlygate4sd1_1
-Xe2 PH2E n2 g2d VDD VSS sg13g2_and2_2
-Xl2a l2a PH2E VDD VSS sg13g2_dlygate4sd3_1
-Xl2b l2b l2a VDD VSS sg13g2_dlygate4sd3_1
-Xp2 PH2 PH2E l2b VDD VSS sg13g2_or2_2
-Xp2b PH2B PH2E l2b VDD VSS sg13g2_nor2_2
+Xd2a d2a n2 VDD VSS sg13g2_inv_1
+Xd2b d2b d2a VDD VSS sg13g2_inv_1
+Xd2c d2c d2b VDD VSS sg13g2_inv_1
+XCd2c d2c VSS cap_cmim w=10.6u l=10.6u
+Xd2d d2d d2c VDD VSS sg13g2_inv_1
+XCd2d d2d VSS cap_cmim w=10.6u l=10.6u
+Xe2 PH2E n2 d2d VDD VSS sg13g2_and2_2
+Xp2b PH2B PH2E d2b d2d VDD VSS sg13g2_o21ai_1
+Xp2 PH2 PH2B VDD VSS sg13g2_inv_2
 
 * comparator clock
-Xckc CKC PH1E VDD VSS sg13g2_buf_1 ; fires at the start of phase 1
+* The comparator fires as phase 2 starts to open, when x2 has long settled, so that its regeneration overlaps
+* the phase chain.
+Xckc CKC n2 VDD VSS sg13g2_inv_1
 
 * sampling phase, held open in calibration
 Xs1 PH1S PH1B CALD VDD VSS sg13g2_nor2_2

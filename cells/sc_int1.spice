@@ -1,10 +1,10 @@
 * ============================================================================
 * sc_int1.spice  first integrator switches and capacitors
 * ============================================================================
-* inputs: INP INN VREFP VREFN VCMI VCMO PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB CALD CALB EQD EQB RSTS RST1 RST1B
+* inputs: INP INN VREFP VREFN VCMI PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB CALD CALB EQD EQB RSTS RST1 RST1B
 * Cs1 is 2 and Ci1 8 units of 1.5 pF, so the input and reference gain is 0.25 by ratio of equal units. Every bottom plate
 * (MINUS) is on the driven side, away from the summing node.
-.subckt sc_int1 INP INN VREFP VREFN VCMI VCMO OTAP OTAN OUTP OUTN PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB
+.subckt sc_int1 INP INN VREFP VREFN VCMI OTAP OTAN OUTP OUTN PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB
 + CALD CALB EQD EQB RSTS RST1 RST1B VDD VSS
 
 * input sampling, positive side
@@ -60,14 +60,13 @@ XMtiep OTAN CALD VCMI VSS sg13_lv_nmos w=1u l=0.13u ; shorts the OTA inputs to V
 XMtien OTAP CALD VCMI VSS sg13_lv_nmos w=1u l=0.13u ; input tie
 
 * integrator reset
-* No switch is placed across Ci1. The summing nodes are held at VCMI and the outputs at VCMO, so Ci1 starts with
-* exactly the common-mode difference that it holds in operation.
+* No switch is placed across Ci1. The summing nodes are held at VCMI and the outputs are shorted together, so the
+* OTA's own common-mode feedback puts them at VCMO and Ci1 starts with the charge that it holds in operation.
+* A clamp of the outputs to VCMO would instead drag the high-impedance VCMO line with the OTA's current.
 XMrstp sp RSTS VCMI VSS sg13_lv_nmos w=1u l=0.13u ; summing node clamp
 XMrstn sn RSTS VCMI VSS sg13_lv_nmos w=1u l=0.13u ; summing node clamp
-XMclp_n OUTP RST1 VCMO VSS sg13_lv_nmos w=1u l=0.13u ; output clamp, IC 8 at mid-rail
-XMclp_p OUTP RST1B VCMO VDD sg13_lv_pmos w=2u l=0.13u ; output clamp
-XMcln_n OUTN RST1 VCMO VSS sg13_lv_nmos w=1u l=0.13u ; output clamp
-XMcln_p OUTN RST1B VCMO VDD sg13_lv_pmos w=2u l=0.13u ; output clamp
+XMrq_n OUTP RST1 OUTN VSS sg13_lv_nmos w=1u l=0.13u ; output short, IC 8 at mid-rail
+XMrq_p OUTP RST1B OUTN VDD sg13_lv_pmos w=2u l=0.13u ; output short
 
 * output equaliser for the trim search
 XMeq_n OUTP EQD OUTN VSS sg13_lv_nmos w=1u l=0.13u ; equaliser, IC 8 at mid-rail, small to keep OTA1's load light

@@ -58,8 +58,6 @@ XCin4 OTAP OUTN cap_cmim w=12.9u l=12.9u ; Ci2 unit
 * integrator reset, held through calibration
 XMrstp OTAN RSTS VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ; summing node clamp
 XMrstn OTAP RSTS VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ; summing node clamp
-XMclp_n OUTP RSTS VCMO VSS sg13_lv_nmos w=1u l=0.13u ; output clamp, IC 8 at mid-rail
-XMclp_p OUTP RSTSB VCMO VDD sg13_lv_pmos w=2u l=0.13u ; output clamp
-XMcln_n OUTN RSTS VCMO VSS sg13_lv_nmos w=1u l=0.13u ; output clamp
-XMcln_p OUTN RSTSB VCMO VDD sg13_lv_pmos w=2u l=0.13u ; output clamp
+XMrq_n OUTP RSTS OUTN VSS sg13_lv_nmos w=1u l=0.13u ; output short, the OTA's CMFB holds VCMO
+XMrq_p OUTP RSTSB OUTN VDD sg13_lv_pmos w=2u l=0.13u ; output short
 .ends

@@ -47,78 +47,78 @@ C {lab_pin.sym} 780 0 0 0 {name=l5 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 660 -20 0 0 {name=l6 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 660 20 0 0 {name=l7 sig_type=std_logic lab=PH2}
 T {high only after phase 2 has fully opened} 680 40 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1080 0 0 0 {name=Xg1a VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1120 0 0 0 {name=l8 sig_type=std_logic lab=g1a}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1080 0 0 0 {name=Xd1a VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1120 0 0 0 {name=l8 sig_type=std_logic lab=d1a}
 C {lab_pin.sym} 1040 0 0 0 {name=l9 sig_type=std_logic lab=n1}
-T {four delay cells set the non-overlap gap} 1040 40 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1440 0 0 0 {name=Xg1b VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1480 0 0 0 {name=l10 sig_type=std_logic lab=g1b}
-C {lab_pin.sym} 1400 0 0 0 {name=l11 sig_type=std_logic lab=g1a}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1800 0 0 0 {name=Xg1c VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1840 0 0 0 {name=l12 sig_type=std_logic lab=g1c}
-C {lab_pin.sym} 1760 0 0 0 {name=l13 sig_type=std_logic lab=g1b}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 0 240 0 0 {name=Xg1d VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 40 240 0 0 {name=l14 sig_type=std_logic lab=g1d}
-C {lab_pin.sym} -40 240 0 0 {name=l15 sig_type=std_logic lab=g1c}
-T {trims the gap to 1 ns at ff, -40 C} -40 280 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 360 240 0 0 {name=Xe1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 420 240 0 0 {name=l16 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 300 220 0 0 {name=l17 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 300 260 0 0 {name=l18 sig_type=std_logic lab=g1d}
-T {summing-node switches, opened first} 320 280 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 720 240 0 0 {name=Xl1a VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 760 240 0 0 {name=l19 sig_type=std_logic lab=l1a}
-C {lab_pin.sym} 680 240 0 0 {name=l20 sig_type=std_logic lab=PH1E}
-T {two delay cells set the early-phase lead} 680 280 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1080 240 0 0 {name=Xl1b VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1120 240 0 0 {name=l21 sig_type=std_logic lab=l1b}
-C {lab_pin.sym} 1040 240 0 0 {name=l22 sig_type=std_logic lab=l1a}
-C {sg13g2_stdcells/sg13g2_or2_2.sym} 1440 240 0 0 {name=Xp1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1500 240 0 0 {name=l23 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 1380 220 0 0 {name=l24 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 1380 260 0 0 {name=l25 sig_type=std_logic lab=l1b}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1800 240 0 0 {name=Xp1b VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1860 240 0 0 {name=l26 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 1740 220 0 0 {name=l27 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 1740 260 0 0 {name=l28 sig_type=std_logic lab=l1b}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1440 0 0 0 {name=Xd1b VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1480 0 0 0 {name=l10 sig_type=std_logic lab=d1b}
+C {lab_pin.sym} 1400 0 0 0 {name=l11 sig_type=std_logic lab=d1a}
+T {lead tap, two bare inverters and the late gate} 1400 40 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 0 0 0 {name=Xd1c VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1840 0 0 0 {name=l12 sig_type=std_logic lab=d1c}
+C {lab_pin.sym} 1760 0 0 0 {name=l13 sig_type=std_logic lab=d1b}
+C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=Cd1c model=cap_cmim spiceprefix=X w=10.6u l=10.6u}
+C {lab_pin.sym} 0 210 0 0 {name=l14 sig_type=std_logic lab=d1c}
+C {lab_pin.sym} 0 270 0 0 {name=l15 sig_type=std_logic lab=VSS}
+T {170 fF, most of the gap} -40 280 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 360 240 0 0 {name=Xd1d VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 400 240 0 0 {name=l16 sig_type=std_logic lab=d1d}
+C {lab_pin.sym} 320 240 0 0 {name=l17 sig_type=std_logic lab=d1c}
+T {gap tap, 1 ns at ff, -40 C} 320 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 240 0 0 {name=Cd1d model=cap_cmim spiceprefix=X w=10.6u l=10.6u}
+C {lab_pin.sym} 720 210 0 0 {name=l18 sig_type=std_logic lab=d1d}
+C {lab_pin.sym} 720 270 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sg13g2_stdcells/sg13g2_and2_2.sym} 1080 240 0 0 {name=Xe1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1140 240 0 0 {name=l20 sig_type=std_logic lab=PH1E}
+C {lab_pin.sym} 1020 220 0 0 {name=l21 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1020 260 0 0 {name=l22 sig_type=std_logic lab=d1d}
+T {rises after the gap, falls at once} 1040 280 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 1440 240 0 0 {name=Xp1b VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1520 240 0 0 {name=l23 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 1360 200 0 0 {name=l24 sig_type=std_logic lab=PH1E}
+C {lab_pin.sym} 1360 240 0 0 {name=l25 sig_type=std_logic lab=d1b}
+C {lab_pin.sym} 1360 280 0 0 {name=l26 sig_type=std_logic lab=d1d}
+T {late phase, falls one lead after the early one} 1400 280 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1800 240 0 0 {name=Xp1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1840 240 0 0 {name=l27 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 1760 240 0 0 {name=l28 sig_type=std_logic lab=PH1B}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 480 0 0 {name=Xnor2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 60 480 0 0 {name=l29 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -60 460 0 0 {name=l30 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} -60 500 0 0 {name=l31 sig_type=std_logic lab=PH1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 360 480 0 0 {name=Xg2a VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 400 480 0 0 {name=l32 sig_type=std_logic lab=g2a}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 360 480 0 0 {name=Xd2a VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 400 480 0 0 {name=l32 sig_type=std_logic lab=d2a}
 C {lab_pin.sym} 320 480 0 0 {name=l33 sig_type=std_logic lab=n2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 720 480 0 0 {name=Xg2b VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 760 480 0 0 {name=l34 sig_type=std_logic lab=g2b}
-C {lab_pin.sym} 680 480 0 0 {name=l35 sig_type=std_logic lab=g2a}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1080 480 0 0 {name=Xg2c VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1120 480 0 0 {name=l36 sig_type=std_logic lab=g2c}
-C {lab_pin.sym} 1040 480 0 0 {name=l37 sig_type=std_logic lab=g2b}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1440 480 0 0 {name=Xg2d VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1480 480 0 0 {name=l38 sig_type=std_logic lab=g2d}
-C {lab_pin.sym} 1400 480 0 0 {name=l39 sig_type=std_logic lab=g2c}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 1800 480 0 0 {name=Xe2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1860 480 0 0 {name=l40 sig_type=std_logic lab=PH2E}
-C {lab_pin.sym} 1740 460 0 0 {name=l41 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1740 500 0 0 {name=l42 sig_type=std_logic lab=g2d}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 720 0 0 {name=Xl2a VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 40 720 0 0 {name=l43 sig_type=std_logic lab=l2a}
-C {lab_pin.sym} -40 720 0 0 {name=l44 sig_type=std_logic lab=PH2E}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 360 720 0 0 {name=Xl2b VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 400 720 0 0 {name=l45 sig_type=std_logic lab=l2b}
-C {lab_pin.sym} 320 720 0 0 {name=l46 sig_type=std_logic lab=l2a}
-C {sg13g2_stdcells/sg13g2_or2_2.sym} 720 720 0 0 {name=Xp2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 780 720 0 0 {name=l47 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 660 700 0 0 {name=l48 sig_type=std_logic lab=PH2E}
-C {lab_pin.sym} 660 740 0 0 {name=l49 sig_type=std_logic lab=l2b}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1080 720 0 0 {name=Xp2b VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1140 720 0 0 {name=l50 sig_type=std_logic lab=PH2B}
-C {lab_pin.sym} 1020 700 0 0 {name=l51 sig_type=std_logic lab=PH2E}
-C {lab_pin.sym} 1020 740 0 0 {name=l52 sig_type=std_logic lab=l2b}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 1440 720 0 0 {name=Xckc VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 720 480 0 0 {name=Xd2b VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 760 480 0 0 {name=l34 sig_type=std_logic lab=d2b}
+C {lab_pin.sym} 680 480 0 0 {name=l35 sig_type=std_logic lab=d2a}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1080 480 0 0 {name=Xd2c VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1120 480 0 0 {name=l36 sig_type=std_logic lab=d2c}
+C {lab_pin.sym} 1040 480 0 0 {name=l37 sig_type=std_logic lab=d2b}
+C {sg13g2_pr/cap_cmim.sym} 1440 480 0 0 {name=Cd2c model=cap_cmim spiceprefix=X w=10.6u l=10.6u}
+C {lab_pin.sym} 1440 450 0 0 {name=l38 sig_type=std_logic lab=d2c}
+C {lab_pin.sym} 1440 510 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 480 0 0 {name=Xd2d VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1840 480 0 0 {name=l40 sig_type=std_logic lab=d2d}
+C {lab_pin.sym} 1760 480 0 0 {name=l41 sig_type=std_logic lab=d2c}
+C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=Cd2d model=cap_cmim spiceprefix=X w=10.6u l=10.6u}
+C {lab_pin.sym} 0 690 0 0 {name=l42 sig_type=std_logic lab=d2d}
+C {lab_pin.sym} 0 750 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {sg13g2_stdcells/sg13g2_and2_2.sym} 360 720 0 0 {name=Xe2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 420 720 0 0 {name=l44 sig_type=std_logic lab=PH2E}
+C {lab_pin.sym} 300 700 0 0 {name=l45 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 300 740 0 0 {name=l46 sig_type=std_logic lab=d2d}
+C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 720 720 0 0 {name=Xp2b VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 800 720 0 0 {name=l47 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 640 680 0 0 {name=l48 sig_type=std_logic lab=PH2E}
+C {lab_pin.sym} 640 720 0 0 {name=l49 sig_type=std_logic lab=d2b}
+C {lab_pin.sym} 640 760 0 0 {name=l50 sig_type=std_logic lab=d2d}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1080 720 0 0 {name=Xp2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1120 720 0 0 {name=l51 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1040 720 0 0 {name=l52 sig_type=std_logic lab=PH2B}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1440 720 0 0 {name=Xckc VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1480 720 0 0 {name=l53 sig_type=std_logic lab=CKC}
-C {lab_pin.sym} 1400 720 0 0 {name=l54 sig_type=std_logic lab=PH1E}
-T {fires at the start of phase 1} 1400 760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 720 0 0 {name=l54 sig_type=std_logic lab=n2}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1800 720 0 0 {name=Xs1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1860 720 0 0 {name=l55 sig_type=std_logic lab=PH1S}
 C {lab_pin.sym} 1740 700 0 0 {name=l56 sig_type=std_logic lab=PH1B}
@@ -260,50 +260,38 @@ C {capa.sym} 480 2120 0 0 {name=Cw29 value=2f m=1}
 C {lab_pin.sym} 480 2090 0 0 {name=l148 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 480 2150 0 0 {name=l149 sig_type=std_logic lab=VSS}
 C {capa.sym} 600 2120 0 0 {name=Cw30 value=2f m=1}
-C {lab_pin.sym} 600 2090 0 0 {name=l150 sig_type=std_logic lab=g1a}
+C {lab_pin.sym} 600 2090 0 0 {name=l150 sig_type=std_logic lab=d1a}
 C {lab_pin.sym} 600 2150 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {capa.sym} 720 2120 0 0 {name=Cw31 value=2f m=1}
-C {lab_pin.sym} 720 2090 0 0 {name=l152 sig_type=std_logic lab=g1b}
+C {lab_pin.sym} 720 2090 0 0 {name=l152 sig_type=std_logic lab=d1b}
 C {lab_pin.sym} 720 2150 0 0 {name=l153 sig_type=std_logic lab=VSS}
 C {capa.sym} 840 2120 0 0 {name=Cw32 value=2f m=1}
-C {lab_pin.sym} 840 2090 0 0 {name=l154 sig_type=std_logic lab=g1c}
+C {lab_pin.sym} 840 2090 0 0 {name=l154 sig_type=std_logic lab=d1c}
 C {lab_pin.sym} 840 2150 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {capa.sym} 960 2120 0 0 {name=Cw33 value=2f m=1}
-C {lab_pin.sym} 960 2090 0 0 {name=l156 sig_type=std_logic lab=g1d}
+C {lab_pin.sym} 960 2090 0 0 {name=l156 sig_type=std_logic lab=d1d}
 C {lab_pin.sym} 960 2150 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {capa.sym} 1080 2120 0 0 {name=Cw34 value=2f m=1}
-C {lab_pin.sym} 1080 2090 0 0 {name=l158 sig_type=std_logic lab=g2a}
+C {lab_pin.sym} 1080 2090 0 0 {name=l158 sig_type=std_logic lab=d2a}
 C {lab_pin.sym} 1080 2150 0 0 {name=l159 sig_type=std_logic lab=VSS}
 C {capa.sym} 1200 2120 0 0 {name=Cw35 value=2f m=1}
-C {lab_pin.sym} 1200 2090 0 0 {name=l160 sig_type=std_logic lab=g2b}
+C {lab_pin.sym} 1200 2090 0 0 {name=l160 sig_type=std_logic lab=d2b}
 C {lab_pin.sym} 1200 2150 0 0 {name=l161 sig_type=std_logic lab=VSS}
 C {capa.sym} 1320 2120 0 0 {name=Cw36 value=2f m=1}
-C {lab_pin.sym} 1320 2090 0 0 {name=l162 sig_type=std_logic lab=g2c}
+C {lab_pin.sym} 1320 2090 0 0 {name=l162 sig_type=std_logic lab=d2c}
 C {lab_pin.sym} 1320 2150 0 0 {name=l163 sig_type=std_logic lab=VSS}
 C {capa.sym} 0 2240 0 0 {name=Cw37 value=2f m=1}
-C {lab_pin.sym} 0 2210 0 0 {name=l164 sig_type=std_logic lab=g2d}
+C {lab_pin.sym} 0 2210 0 0 {name=l164 sig_type=std_logic lab=d2d}
 C {lab_pin.sym} 0 2270 0 0 {name=l165 sig_type=std_logic lab=VSS}
 C {capa.sym} 120 2240 0 0 {name=Cw38 value=2f m=1}
-C {lab_pin.sym} 120 2210 0 0 {name=l166 sig_type=std_logic lab=l1a}
+C {lab_pin.sym} 120 2210 0 0 {name=l166 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 120 2270 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {capa.sym} 240 2240 0 0 {name=Cw39 value=2f m=1}
-C {lab_pin.sym} 240 2210 0 0 {name=l168 sig_type=std_logic lab=l1b}
+C {lab_pin.sym} 240 2210 0 0 {name=l168 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 240 2270 0 0 {name=l169 sig_type=std_logic lab=VSS}
 C {capa.sym} 360 2240 0 0 {name=Cw40 value=2f m=1}
-C {lab_pin.sym} 360 2210 0 0 {name=l170 sig_type=std_logic lab=l2a}
+C {lab_pin.sym} 360 2210 0 0 {name=l170 sig_type=std_logic lab=rsts_q}
 C {lab_pin.sym} 360 2270 0 0 {name=l171 sig_type=std_logic lab=VSS}
 C {capa.sym} 480 2240 0 0 {name=Cw41 value=2f m=1}
-C {lab_pin.sym} 480 2210 0 0 {name=l172 sig_type=std_logic lab=l2b}
+C {lab_pin.sym} 480 2210 0 0 {name=l172 sig_type=std_logic lab=rsts_qn}
 C {lab_pin.sym} 480 2270 0 0 {name=l173 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 2240 0 0 {name=Cw42 value=2f m=1}
-C {lab_pin.sym} 600 2210 0 0 {name=l174 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 600 2270 0 0 {name=l175 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 2240 0 0 {name=Cw43 value=2f m=1}
-C {lab_pin.sym} 720 2210 0 0 {name=l176 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 720 2270 0 0 {name=l177 sig_type=std_logic lab=VSS}
-C {capa.sym} 840 2240 0 0 {name=Cw44 value=2f m=1}
-C {lab_pin.sym} 840 2210 0 0 {name=l178 sig_type=std_logic lab=rsts_q}
-C {lab_pin.sym} 840 2270 0 0 {name=l179 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 2240 0 0 {name=Cw45 value=2f m=1}
-C {lab_pin.sym} 960 2210 0 0 {name=l180 sig_type=std_logic lab=rsts_qn}
-C {lab_pin.sym} 960 2270 0 0 {name=l181 sig_type=std_logic lab=VSS}

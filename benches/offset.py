@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+# ============================================================================
+# offset.py  trim search over OTA1, the DAC and the comparator
+# ============================================================================
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from brelta import bench, measure
+
+BITS = 10
+# The search reads OTA1 about four clocks after the equaliser opens, when the output has reached this share of
+# its final value A0 Vres (open-loop time constant against 4.5 clocks).
+SETTLED_SHARE = 0.46
+ROOM_TEMP = 27.0
+NUMBER = r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)"
+
+
+def comparator_offset():
+    """The comparator's own offset at this seed, from its clocked transient."""
+    text = (bench.ROOT / "benches/comparator_offset.sp").read_text().split("\n", 1)[1]
+    text = re.sub(r"(?im)^\.end\s*$", "", text)
+    log, _ = bench.simulate("comparator_offset", bench.deck("comparator offset", text, levels=[], controller=False, options=""))
+    found = re.findall(rf"(?m)^offset_signed_mv\s*=\s*{NUMBER}", log)
+    if not found:
+        raise measure.MeasureError("the comparator bench printed no offset_signed_mv")
+    return float(found[-1]) * 1e-3
+
+
+def search_script(vdd, threshold, label):
+    """ngspice lines of one successive-approximation search; the code ends in the vector code_LABEL."""
+    lines = [f"let code_{label} = 0"]
+    for bit in reversed(range(BITS)):
+        lines += [f"alter vd{bit} dc = {vdd}", "op",
+                  # OTA1's own offset is minus the input that nulls it
+                  f"if -v(servo) * {SETTLED_SHARE} * gain > {threshold}",
+                  f"  alter vd{bit} dc = 0",
+                  "else",
+                  f"  let code_{label} = code_{label} + {2 ** bit}",
+                  "end"]
+    return lines
+
+
+def run():
+    corner = bench.environment()
+    vdd, temp = corner["vdd"], corner["temp"]
+    threshold = comparator_offset()
+
+    control = [".control", "op", "ac lin 1 1 1", "let gain = abs(v(outp) - v(outn))", "print gain"]
+
+    # untrimmed: the DAC at balance lies halfway between its two ends
+    control += [f"alter vd{bit} dc = 0" for bit in range(BITS)] + ["op", "let servo_low = v(servo)"]
+    control += [f"alter vd{bit} dc = {vdd}" for bit in range(BITS)] + ["op", "let servo_high = v(servo)"]
+    control += [f"alter vd{bit} dc = 0" for bit in range(BITS)]
+
+    # search at the corner, then at room temperature for the drift
+    control += search_script(vdd, threshold, "here") + ["op", "let residual = v(servo)"]
+    control += [f"alter vd{bit} dc = 0" for bit in range(BITS)]
+    control += [f"option temp = {ROOM_TEMP}"] + search_script(vdd, threshold, "room") + [f"option temp = {temp}", "op"]
+    control += ["let drift = v(servo)",
+                "let untrimmed = (servo_low + servo_high) / 2",
+                "print code_here code_room residual drift untrimmed servo_low servo_high", ".endc"]
+    body = (bench.ROOT / "benches/offset.sp").read_text() + "\n".join(control)
+    log, _ = bench.simulate("offset", bench.deck("trim search", body, levels=[], controller=False, options=""))
+
+    def value(name):
+        found = re.findall(rf"(?m)^{name}\s*=\s*{NUMBER}", log)
+        if not found:
+            raise measure.MeasureError(f"the search printed no {name}")
+        return float(found[-1])
+
+    code = int(round(value("code_here")))
+    return {
+        "residual_uv": abs(value("residual")) * 1e6,
+        "untrimmed_uv": abs(value("untrimmed")) * 1e6,
+        "code_margin": min(code, 2 ** BITS - 1 - code),
+        "final_code": code,
+        "residual_drift_uv": abs(value("drift")) * 1e6,
+        "comparator_offset_mv": threshold * 1e3,
+        "gain_db": 20 * math.log10(value("gain")),
+    }
+
+
+if __name__ == "__main__":
+    bench.main(run)

@@ -1,0 +1,122 @@
+# ============================================================================
+# bench.py  runs Brelta's command benches under signoff
+# ============================================================================
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEVELS = ["spice/integrator1.spice", "spice/integrator2.spice", "spice/brelta_core.spice", "spice/brelta.spice"]
+CONTROLLER = "build/synth/cal_ctrl.spice"
+# Kit cells switch correctly only with chgtol 1e-16 and trtol 1. reltol 5e-3 takes a third of the points out of
+# every clock edge of the whole modulator; the phase generator's edges move by under 0.3 % against 1e-3.
+TRANSIENT_OPTIONS = ".option klu method=gear chgtol=1e-16 trtol=1 reltol=5e-3"
+FAILURES = re.compile(r"(?im)^\s*(error\b|fatal|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix)")
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not give a result."""
+
+
+def environment():
+    """The corner and files that signoff hands to a command bench."""
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def deck(title, body, levels=LEVELS, controller=True, options=TRANSIENT_OPTIONS):
+    """A whole deck: signoff's header and cells, the project's levels above them, then the bench's body."""
+    corner = environment()
+    lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}", f".include {KIT_CELLS}"]
+    if controller:
+        lines.append(f".include {ROOT / CONTROLLER}")
+    lines += [f".include {ROOT / level}" for level in levels]
+    if options:
+        lines.append(options)
+    lines += [body, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, text, minutes=None):
+    """Run one ngspice deck in the run folder; returns the log's text and the seconds it took."""
+    folder = environment()["folder"]
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    begun = time.time()
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              timeout=None if minutes is None else minutes * 60)
+    seconds = time.time() - begun
+    output = log.read_text(errors="replace")
+    failures = [line.strip() for line in FAILURES.findall(output)]
+    if done.returncode != 0 or failures:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {failures[:2]}; see {log}")
+    return output, seconds
+
+
+def crossings(time, voltage, level, rising=True):
+    """Times at which a waveform crosses a level, by linear interpolation."""
+    above = voltage > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_crossing(time, voltage, level, rising=True, after=None):
+    found = crossings(time, voltage, level, rising)
+    if after is not None:
+        found = found[found > after]
+    if len(found) == 0:
+        raise MeasureError(f"the signal never crosses {level:.3g} V {'rising' if rising else 'falling'}")
+    return float(found[0])
+
+
+def report(figures):
+    """Print figures as signoff reads them, one 'name = number' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main(run):
+    """Entry point for a bench script: any failure exits non-zero, so signoff sees the run as failed."""
+    try:
+        report(run())
+    except (BenchError, MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def stimulus(names, values):
+    """The bench fragments in benches/, with each named value written in as a number."""
+    text = "\n".join((ROOT / "benches" / name).read_text() for name in names)
+    for key, value in values.items():
+        text = re.sub(rf"\b{key}\b", f"{value:.9g}", text)
+    return text
+
+
+def read_code(time, record, instant, vdd):
+    """The 10-bit trim code held on code9 ... code0 at one instant."""
+    from .measure import sample_bits
+    return sum(int(sample_bits(time, record[f"code{bit}"], [instant], vdd / 2)[0]) << bit for bit in range(10))
