@@ -13,7 +13,7 @@ CELLS       := $(basename $(notdir $(wildcard cells/*.spice)))
 SCHEMATICS  := $(CELLS:%=xschem/%.sch)
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists synth test clean
+.PHONY: all schematics netlists synth main signoff test clean
 
 all: netlists synth
 
@@ -54,6 +54,16 @@ build/cosim/cal_ctrl.vvp: cosim/cal_ctrl_cosim.v build/synth/cal_ctrl.json
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ cosim/cal_ctrl_cosim.v build/synth/cal_ctrl.v \
 	    $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_udp.v > build/cosim/iverilog.log 2>&1
+
+# ----------------------------------------------------------------------------
+# benches
+# ----------------------------------------------------------------------------
+# whole-circuit benches at typical, one thread each
+main: all
+	signoff sim -j 2 --out build/signoff/main signoff/brelta.toml whole track --corner tt
+
+signoff: all
+	signoff run signoff/brelta.toml
 
 # ----------------------------------------------------------------------------
 # tests

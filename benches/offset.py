@@ -16,7 +16,7 @@ BITS = 10
 # its final value A0 Vres (open-loop time constant against 4.5 clocks).
 SETTLED_SHARE = 0.46
 ROOM_TEMP = 27.0
-NUMBER = r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)"
+NUMBER = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)"
 
 
 def comparator_offset():
@@ -31,17 +31,24 @@ def comparator_offset():
 
 
 def search_script(vdd, threshold, label):
-    """ngspice lines of one successive-approximation search; the code ends in the vector code_LABEL."""
-    lines = [f"let code_{label} = 0"]
+    """ngspice lines of one successive-approximation search; the code ends in the variable code_LABEL."""
+    lines = [f"set code_{label} = 0"]
     for bit in reversed(range(BITS)):
         lines += [f"alter vd{bit} dc = {vdd}", "op",
                   # OTA1's own offset is minus the input that nulls it
-                  f"if -v(servo) * {SETTLED_SHARE} * gain > {threshold}",
+                  f"let decision = -v(servo) * {SETTLED_SHARE} * $gain",
+                  f"if decision > {threshold}",
                   f"  alter vd{bit} dc = 0",
                   "else",
-                  f"  let code_{label} = code_{label} + {2 ** bit}",
+                  f"  let sum = $code_{label} + {2 ** bit}",
+                  f"  set code_{label} = \"$&sum\"",
                   "end"]
     return lines
+
+
+def keep(name):
+    """Lines that copy v(servo) into a variable, which outlives the plot of its analysis."""
+    return [f"let {name}_now = v(servo)", f"set {name} = \"$&{name}_now\""]
 
 
 def run():
@@ -49,25 +56,26 @@ def run():
     vdd, temp = corner["vdd"], corner["temp"]
     threshold = comparator_offset()
 
-    control = [".control", "op", "ac lin 1 1 1", "let gain = abs(v(outp) - v(outn))", "print gain"]
+    # open-loop gain at 1 Hz, where the DC-only servos are off
+    control = [".control", "op", "ac lin 1 1 1", "let gain_now = abs(v(outp) - v(outn))", "set gain = \"$&gain_now\""]
 
     # untrimmed: the DAC at balance lies halfway between its two ends
-    control += [f"alter vd{bit} dc = 0" for bit in range(BITS)] + ["op", "let servo_low = v(servo)"]
-    control += [f"alter vd{bit} dc = {vdd}" for bit in range(BITS)] + ["op", "let servo_high = v(servo)"]
+    control += [f"alter vd{bit} dc = 0" for bit in range(BITS)] + ["op"] + keep("servo_low")
+    control += [f"alter vd{bit} dc = {vdd}" for bit in range(BITS)] + ["op"] + keep("servo_high")
     control += [f"alter vd{bit} dc = 0" for bit in range(BITS)]
 
     # search at the corner, then at room temperature for the drift
-    control += search_script(vdd, threshold, "here") + ["op", "let residual = v(servo)"]
+    control += search_script(vdd, threshold, "here") + ["op"] + keep("residual")
     control += [f"alter vd{bit} dc = 0" for bit in range(BITS)]
     control += [f"option temp = {ROOM_TEMP}"] + search_script(vdd, threshold, "room") + [f"option temp = {temp}", "op"]
-    control += ["let drift = v(servo)",
-                "let untrimmed = (servo_low + servo_high) / 2",
-                "print code_here code_room residual drift untrimmed servo_low servo_high", ".endc"]
+    control += keep("drift")
+    control += [f'echo "{name} = ${name}"' for name in ("code_here", "code_room", "residual", "drift", "servo_low", "servo_high", "gain")]
+    control += [".endc"]
     body = (bench.ROOT / "benches/offset.sp").read_text() + "\n".join(control)
     log, _ = bench.simulate("offset", bench.deck("trim search", body, levels=[], controller=False, options=""))
 
     def value(name):
-        found = re.findall(rf"(?m)^{name}\s*=\s*{NUMBER}", log)
+        found = re.findall(rf"(?m)^{name}\s*=\s*{NUMBER}\s*$", log)
         if not found:
             raise measure.MeasureError(f"the search printed no {name}")
         return float(found[-1])
@@ -75,7 +83,7 @@ def run():
     code = int(round(value("code_here")))
     return {
         "residual_uv": abs(value("residual")) * 1e6,
-        "untrimmed_uv": abs(value("untrimmed")) * 1e6,
+        "untrimmed_uv": abs(value("servo_low") + value("servo_high")) / 2 * 1e6,
         "code_margin": min(code, 2 ** BITS - 1 - code),
         "final_code": code,
         "residual_drift_uv": abs(value("drift")) * 1e6,

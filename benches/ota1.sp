@@ -62,6 +62,7 @@ rsrvc    drvc   cmc    1e9  noisy=0
 * Start values near the bias point are needed, because ss_cold does not converge from zero.
 .nodeset v(ncmo)=0.34 v(cmc)=0.34 v(outp)={vdd/2} v(outn)={vdd/2}
 + v(vbp)={vdd-0.455} v(vbpc)={vdd-0.62} v(vbnc)=0.52 v(vbn)=0.34 v(injp)=0.2 v(injn)=0.2 v(xbias.x)=0
++ v(iref)={vdd-0.42} v(xdac.sump)={vdd-0.1} v(xdac.sumn)={vdd-0.1} v(xdac.gatep)={vdd-0.4} v(xdac.gaten)={vdd-0.4} v(xdac.n9)=0.44
 
 .control
 * Without the transient fallback a failed operating point stops ngspice with an error,

@@ -1,11 +1,16 @@
 * startup.sp  power-up with the clock running and the controller in reset
-.option klu method=gear chgtol=1e-16 trtol=1
+.option klu method=gear chgtol=1e-16 trtol=1 reltol=2e-3
+.include ../spice/integrator1.spice
+.include ../spice/integrator2.spice
+.include ../spice/brelta_core.spice
 
 * ----------------------------------------------------------------------------
 * supplies ramp from zero
 * ----------------------------------------------------------------------------
 vvdd vdd_src 0 pwl(0 0 1u 0 11u {vdd})
-rvdd vdd_src vdd 1
+* A supply resistance of 1 ohm, with or without decoupling, stopped ngspice with a time step too small on
+* this node at a clock edge during power-up; 10 mOhm does not.
+rvdd vdd_src vdd 0.01
 vvss vss 0 0
 vrefp vrefp_src 0 pwl(0 0 1u 0 11u {vdd/2 + 0.3})
 rrefp vrefp_src vrefp 100
@@ -33,7 +38,7 @@ xcore inp inn vrefp vrefn ibias clk clkn d high high high
 cclkn clkn 0 200f
 cd d 0 20f
 
-.tran 50n 130u 0 50n
+.tran 100n 130u 0 100n
 .control
 save v(vdd) i(vvdd) v(clk) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(xcore.vcmo) v(xcore.vbn) v(xcore.vbp)
 run

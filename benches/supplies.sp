@@ -5,7 +5,9 @@
 * supplies, which all ramp together so that no pin powers the chip through a junction
 * ----------------------------------------------------------------------------
 vvdd vdd_src 0 pwl(0 0 1u 0 11u {vdd})
-rvdd vdd_src vdd 1
+* A supply resistance of 1 ohm, with or without decoupling, stopped ngspice with a time step too small on
+* this node at a clock edge during power-up; 10 mOhm does not.
+rvdd vdd_src vdd 0.01
 vvss vss 0 0
 vrefp vrefp_src 0 pwl(0 0 1u 0 11u {vdd/2 + 0.3})
 rrefp vrefp_src vrefp 100

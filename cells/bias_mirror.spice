@@ -56,10 +56,13 @@ XMs2   VBPC  x    VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 ; off in operation, t
 * ----------------------------------------------------------------------------
 * common-mode string
 * ----------------------------------------------------------------------------
-XRs3   VDD   s3   VSS  rhigh w=0.5u l=200u b=0          ; 600 kOhm, string of four for 0.5 uA
-XRs2   s3    VCMO VSS  rhigh w=0.5u l=200u b=0          ; 600 kOhm
-XRs1   VCMO  VCMI VSS  rhigh w=0.5u l=200u b=0          ; 600 kOhm
-XRs0   VCMI  VSS  VSS  rhigh w=0.5u l=200u b=0          ; 600 kOhm
+* The switched capacitors and the CMFB refresh pump charge into VCMO and VCMI while the OTA outputs are
+* still at a rail after power-up. With 600 kOhm taps that charge held both lines high and the OTAs never
+* found their common mode, so the string runs at 5 uA.
+XRs3   VDD   s3   VSS  rhigh w=0.5u l=20u b=0           ; 60 kOhm, string of four for 5 uA
+XRs2   s3    VCMO VSS  rhigh w=0.5u l=20u b=0           ; 60 kOhm
+XRs1   VCMO  VCMI VSS  rhigh w=0.5u l=20u b=0           ; 60 kOhm
+XRs0   VCMI  VSS  VSS  rhigh w=0.5u l=20u b=0           ; 60 kOhm
 XCo    VCMO  VSS  cap_cmim w=44.72u l=44.72u            ; 3 pF decoupling
 XCi    VCMI  VSS  cap_cmim w=44.72u l=44.72u            ; 3 pF decoupling
 .ends bias_mirror

@@ -143,22 +143,22 @@ C {lab_pin.sym} 1420 720 0 0 {name=l80 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1460 750 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 720 0 0 {name=l82 sig_type=std_logic lab=VSS}
 T {off in operation, turns on the pMOS cascodes at power-up} 1400 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1800 720 0 0 {name=Rs3 model=rhigh spiceprefix=X w=0.5u l=200u b=0 body=VSS}
+C {sg13g2_pr/rhigh.sym} 1800 720 0 0 {name=Rs3 model=rhigh spiceprefix=X w=0.5u l=20u b=0 body=VSS}
 C {lab_pin.sym} 1800 690 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1800 750 0 0 {name=l84 sig_type=std_logic lab=s3}
-T {600 kOhm, string of four for 0.5 uA} 1760 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 960 0 0 {name=Rs2 model=rhigh spiceprefix=X w=0.5u l=200u b=0 body=VSS}
+T {60 kOhm, string of four for 5 uA} 1760 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 960 0 0 {name=Rs2 model=rhigh spiceprefix=X w=0.5u l=20u b=0 body=VSS}
 C {lab_pin.sym} 0 930 0 0 {name=l85 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 0 990 0 0 {name=l86 sig_type=std_logic lab=VCMO}
-T {600 kOhm} -40 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 360 960 0 0 {name=Rs1 model=rhigh spiceprefix=X w=0.5u l=200u b=0 body=VSS}
+T {60 kOhm} -40 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 360 960 0 0 {name=Rs1 model=rhigh spiceprefix=X w=0.5u l=20u b=0 body=VSS}
 C {lab_pin.sym} 360 930 0 0 {name=l87 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 360 990 0 0 {name=l88 sig_type=std_logic lab=VCMI}
-T {600 kOhm} 320 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 960 0 0 {name=Rs0 model=rhigh spiceprefix=X w=0.5u l=200u b=0 body=VSS}
+T {60 kOhm} 320 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 960 0 0 {name=Rs0 model=rhigh spiceprefix=X w=0.5u l=20u b=0 body=VSS}
 C {lab_pin.sym} 720 930 0 0 {name=l89 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 720 990 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {600 kOhm} 680 1000 0 0 0.2 0.2 {}
+T {60 kOhm} 680 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 960 0 0 {name=Co model=cap_cmim spiceprefix=X w=44.72u l=44.72u}
 C {lab_pin.sym} 1080 930 0 0 {name=l91 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 1080 990 0 0 {name=l92 sig_type=std_logic lab=VSS}

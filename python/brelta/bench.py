@@ -16,9 +16,9 @@ ROOT = Path(__file__).resolve().parents[2]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ["spice/integrator1.spice", "spice/integrator2.spice", "spice/brelta_core.spice", "spice/brelta.spice"]
 CONTROLLER = "build/synth/cal_ctrl.spice"
-# Kit cells switch correctly only with chgtol 1e-16 and trtol 1. reltol 5e-3 takes a third of the points out of
-# every clock edge of the whole modulator; the phase generator's edges move by under 0.3 % against 1e-3.
-TRANSIENT_OPTIONS = ".option klu method=gear chgtol=1e-16 trtol=1 reltol=5e-3"
+# Kit cells switch correctly only with chgtol 1e-16 and trtol 1. reltol 2e-3 takes a fifth of the points out of
+# every clock edge of the whole modulator; 3e-3 and above stopped with a time step too small during power-up.
+TRANSIENT_OPTIONS = ".option klu method=gear chgtol=1e-16 trtol=1 reltol=2e-3"
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix)")
 
 

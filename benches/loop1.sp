@@ -1,0 +1,154 @@
+* loop1.sp  first integrator's loop gains in phase 2
+* ============================================================================
+* loop1.sp  differential and common-mode loop gain of integrator 1 in phase 2
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* supply, bias and references
+* ----------------------------------------------------------------------------
+vdd      vdd    0      {vdd}
+vbtop    vbtop  0      {vdd}
+ibias_a  vbtop  iba    1u
+rleak_a  vbtop  iba    100meg noisy=0
+xbias_a  iba vbp vbpc vbnc vbn iref_a vcmo vcmi vdd 0 bias_mirror
+ibias_r  vbtop  ibr    1u
+rleak_r  vbtop  ibr    100meg noisy=0
+xbias_r  ibr vbp_r vbpc_r vbnc_r vbn_r iref_r vcmo_r vcmi_r vdd 0 bias_mirror
+vrefp    refp_s 0      {vdd/2 + 0.3}
+rrefp    refp_s vrefp  100 noisy=0
+vrefn    refn_s 0      {vdd/2 - 0.3}
+rrefn    refn_s vrefn  100 noisy=0
+vin      in_s   0      {vdd/2}
+rinp     in_s   inp    1k noisy=0
+rinn     in_s   inn    1k noisy=0
+
+* ----------------------------------------------------------------------------
+* switch controls held in phase 2 with D high
+* ----------------------------------------------------------------------------
+rhi1 ph2 vdd 1k
+rhi2 ph1b vdd 1k
+rhi3 ph1sb vdd 1k
+rhi4 ph2e vdd 1k
+rhi5 refp vdd 1k
+rhi6 refnb vdd 1k
+rhi7 calb vdd 1k
+rhi8 eqb vdd 1k
+rhi9 rst1b vdd 1k
+rhi10 dhi vdd 1k
+rlo1 ph1 0 1k
+rlo2 ph2b 0 1k
+rlo3 ph1s 0 1k
+rlo4 ph1e 0 1k
+rlo5 refpb 0 1k
+rlo6 refn 0 1k
+rlo7 cald 0 1k
+rlo8 eqd 0 1k
+rlo9 rsts 0 1k
+rlo10 rst1 0 1k
+rlo11 dlo 0 1k
+
+* ----------------------------------------------------------------------------
+* A: loop broken at the OTA inputs, the summing side loaded by replica R
+* ----------------------------------------------------------------------------
+xsc_a    inp inn vrefp vrefn vcmi ret_p ret_n aoutp aoutn ph1s ph1sb ph1e ph2e refp refpb refn refnb
++        cald calb eqd eqb rsts rst1 rst1b vdd 0 sc_int1
+xota_a   ainp ainn aoutp aoutn vcmo acmc ainjp ainjn vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b vdd 0 ota_fc
+xdac_a   dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi iref_a ainjp ainjn vdd 0 cal_dac
+cx1_ap   aoutp  0      0.6p
+cx1_an   aoutn  0      0.6p
+vinjp    adp    ainp   dc 0 ac 0.5
+vinjn    adn    ainn   dc 0 ac 0.5 180
+iocm_p   0      aoutp  dc 0 ac 1n
+iocm_n   0      aoutn  dc 0 ac 1n
+icmc     0      acmc   dc 0 ac 0
+
+* DC-only servos of A: differential output and common mode
+badf     0      nadf   i = 1e-6*(v(aoutn) - v(aoutp))
+cadf     nadf   0      1
+radf     nadf   0      1e9 noisy=0
+badp     adp    0      v = v(vcmi) + v(nadf)/2
+badn     adn    0      v = v(vcmi) - v(nadf)/2
+bacm     0      nacm   i = 1e-6*((v(aoutp) + v(aoutn))/2 - v(vcmo))
+cacm     nacm   0      1
+racm     nacm   0      1e12 noisy=0
+bacd     acd    0      v = v(nacm)
+racd     acd    acmc   1e10 noisy=0
+
+* replica R: its inputs load the summing side exactly as OTA A's would
+xota_r   ret_p ret_n routp routn vcmo_r rcmc rinjp rinjn vbp_r vbpc_r vbnc_r vbn_r ph1 ph1b ph2 ph2b vdd 0 ota_fc
+xdac_r   dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi iref_r rinjp rinjn vdd 0 cal_dac
+crp      routp  0      2.6p
+crn      routn  0      2.6p
+brdf     0      nrdf   i = 1e-6*(v(routn) - v(routp))
+crdf     nrdf   0      1
+rrdf     nrdf   0      1e9 noisy=0
+brcm     0      nrcm   i = 1e-6*(v(vcmi) - (v(ret_p) + v(ret_n))/2)
+crcm     nrcm   0      1
+rrcm     nrcm   0      1e9 noisy=0
+brdp     rdp    0      v = v(vcmi) + v(nrcm) + v(nrdf)/2
+brdn     rdn    0      v = v(vcmi) + v(nrcm) - v(nrdf)/2
+rrsp     rdp    ret_p  1e9 noisy=0
+rrsn     rdn    ret_n  1e9 noisy=0
+brcc     0      nrcc   i = 1e-6*((v(routp) + v(routn))/2 - v(vcmo_r))
+crcc     nrcc   0      1
+rrcc     nrcc   0      1e12 noisy=0
+brcd     rcd    0      v = v(nrcc)
+rrcd     rcd    rcmc   1e10 noisy=0
+
+.nodeset v(aoutp)={vdd/2} v(aoutn)={vdd/2} v(routp)={vdd/2} v(routn)={vdd/2}
++ v(nacm)=0.3 v(acmc)=0.3 v(acd_r)=0.3 v(nrcc)=0.3 v(rcmc)=0.3
++ v(vbp)={vdd-0.455} v(vbpc)={vdd-0.62} v(vbnc)=0.52 v(vbn)=0.34 v(ainjp)=0.2 v(ainjn)=0.2 v(xbias_a.x)=0
++ v(vbp_r)={vdd-0.455} v(vbpc_r)={vdd-0.62} v(vbnc_r)=0.52 v(vbn_r)=0.34 v(rinjp)=0.2 v(rinjn)=0.2 v(xbias_r.x)=0
++ v(ret_p)={vdd/4} v(ret_n)={vdd/4} v(ainp)={vdd/4} v(ainn)={vdd/4}
+
+
+.control
+* A failed operating point must stop the run, not fall back to a transient one.
+set strict_errorhandling
+optran 1 1 1 0 10u 0
+option itl1=500
+op
+let cm_error_mv = 1e3*abs((v(aoutp) + v(aoutn))/2 - v(vcmo))
+echo "cm_error_mv = $&cm_error_mv"
+ac dec 20 10 1g
+
+* differential: returned over injected at the OTA inputs
+let tdm = -(v(ret_p) - v(ret_n))/(v(ainp) - v(ainn))
+
+* common mode, feedback: the capacitive return from the outputs to CMC
+let beta_cm = v(acmc)/((v(aoutp) + v(aoutn))/2)
+
+* common mode, forward: the outputs over CMC with a current into CMC alone
+* Each node is then driven only through the other, so the two ratios multiply to the return ratio at the
+* gates of the trimmed sinks with their real loading.
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iocm_p[acmag] = 0
+alter @iocm_n[acmag] = 0
+alter @icmc[acmag] = 1n
+ac dec 20 10 1g
+let acm = ((v(aoutp) + v(aoutn))/2)/v(acmc)
+let tcm = -acm*ac1.beta_cm
+let tdm = ac1.tdm
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+let tcm_db = db(tcm)
+let tcm_ph = 180/pi*cph(tcm)
+let pm_deg = -1000
+let cm_pm_deg = -1000
+meas ac dm_low find tdm_db at=100
+meas ac dm_fc when tdm_db=0 fall=1
+meas ac dm_ph find tdm_ph when tdm_db=0 fall=1
+meas ac cm_low find tcm_db at=100
+meas ac cm_fc when tcm_db=0 fall=1
+meas ac cm_ph find tcm_ph when tcm_db=0 fall=1
+let pm_deg = 180 + dm_ph
+let cm_pm_deg = 180 + cm_ph
+let fc_mhz = dm_fc/1e6
+let cm_fc_mhz = cm_fc/1e6
+echo "pm_deg = $&pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "fc_mhz = $&fc_mhz"
+echo "cm_fc_mhz = $&cm_fc_mhz"
+.endc
+.end
