@@ -57,7 +57,9 @@ def run():
     threshold = comparator_offset()
 
     # open-loop gain at 1 Hz, where the DC-only servos are off
-    control = [".control", "op", "ac lin 1 1 1", "let gain_now = abs(v(outp) - v(outn))", "set gain = \"$&gain_now\""]
+    # a failed operating point stops the run, with no fallback to a transient one
+    control = [".control", "set strict_errorhandling", "optran 1 1 1 0 10u 0", "option itl1=500",
+               "op", "ac lin 1 1 1", "let gain_now = abs(v(outp) - v(outn))", "set gain = \"$&gain_now\""]
 
     # untrimmed: the DAC at balance lies halfway between its two ends
     control += [f"alter vd{bit} dc = 0" for bit in range(BITS)] + ["op"] + keep("servo_low")
@@ -69,7 +71,8 @@ def run():
     control += [f"alter vd{bit} dc = 0" for bit in range(BITS)]
     control += [f"option temp = {ROOM_TEMP}"] + search_script(vdd, threshold, "room") + [f"option temp = {temp}", "op"]
     control += keep("drift")
-    control += [f'echo "{name} = ${name}"' for name in ("code_here", "code_room", "residual", "drift", "servo_low", "servo_high", "gain")]
+    control += ["op", "let cm_now = abs((v(outp) + v(outn)) / 2 - v(vcmo))", "set cm_error = \"$&cm_now\""]
+    control += [f'echo "{name} = ${name}"' for name in ("code_here", "code_room", "residual", "drift", "servo_low", "servo_high", "gain", "cm_error")]
     control += [".endc"]
     body = (bench.ROOT / "benches/offset.sp").read_text() + "\n".join(control)
     log, _ = bench.simulate("offset", bench.deck("trim search", body, levels=[], controller=False, options=""))
@@ -89,6 +92,7 @@ def run():
         "residual_drift_uv": abs(value("drift")) * 1e6,
         "comparator_offset_mv": threshold * 1e3,
         "gain_db": 20 * math.log10(value("gain")),
+        "cm_error_mv": value("cm_error") * 1e3,
     }
 
 

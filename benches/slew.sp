@@ -1,12 +1,12 @@
 * slew.sp  first integrator's largest charge step, +0.7 FS against -VREF
-.option klu method=gear chgtol=1e-16 trtol=1
+.option klu method=gear chgtol=1e-16 trtol=1 gmin=1e-11
 .include ../spice/integrator1.spice
 
 * ----------------------------------------------------------------------------
 * supplies, bias and reference
 * ----------------------------------------------------------------------------
 vdd vdd_src 0 pwl(0 0 1u {vdd})
-rvdd vdd_src vdd 1
+rvdd vdd_src vdd 0.01
 vbias_top vdd_bias 0 pwl(0 0 1u {vdd})
 ibias vdd_bias ibias 1u
 rbias_leak vdd_bias ibias 100meg

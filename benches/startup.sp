@@ -1,5 +1,5 @@
 * startup.sp  power-up with the clock running and the controller in reset
-.option klu method=gear chgtol=1e-16 trtol=1 reltol=2e-3
+.option klu method=gear chgtol=1e-16 trtol=1 reltol=2e-3 gmin=1e-11
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/brelta_core.spice

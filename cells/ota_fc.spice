@@ -21,10 +21,10 @@ XMcpP  OUTP  VBPC topp VDD  sg13_lv_pmos w=16u  l=2u   ng=20 ; IF 1.6, 20 pMOS c
 XMcpN  OUTN  VBPC topn VDD  sg13_lv_pmos w=16u  l=2u   ng=20 ; IF 1.6, 20 pMOS cascode units, Vdsat under 0.13 V
 XMcnP  OUTP  VBNC INJP VSS  sg13_lv_nmos w=18.75u l=6u ng=20 ; IF 1, 20 nMOS cascode units, L traded between gm/gds and the folding pole
 XMcnN  OUTN  VBNC INJN VSS  sg13_lv_nmos w=18.75u l=6u ng=20 ; IF 1, 20 nMOS cascode units, L traded between gm/gds and the folding pole
-XMsP   INJP  VBN  degp VSS  sg13_lv_nmos w=67.5u l=16u ng=27 ; IF 1, 27 nMOS units, long for ro and flicker
-XMsN   INJN  VBN  degn VSS  sg13_lv_nmos w=67.5u l=16u ng=27 ; IF 1, 27 nMOS units, long for ro and flicker
-XMtP   INJP  CMC  degp VSS  sg13_lv_nmos w=40u   l=16u ng=16 ; IF 1, 16 nMOS units trimmed by the CMFB, with XMsP 5 uA and the 0.4 uA from the DAC
-XMtN   INJN  CMC  degn VSS  sg13_lv_nmos w=40u   l=16u ng=16 ; IF 1, 16 nMOS units trimmed by the CMFB, with XMsN 5 uA and the 0.4 uA from the DAC
+XMsP   INJP  VBN  degp VSS  sg13_lv_nmos w=70u   l=16u ng=28 ; IF 1, 28 nMOS units, long for ro and flicker; one carries the DAC's common-mode current
+XMsN   INJN  VBN  degn VSS  sg13_lv_nmos w=70u   l=16u ng=28 ; IF 1, 28 nMOS units, long for ro and flicker; one carries the DAC's common-mode current
+XMtP   INJP  CMC  degp VSS  sg13_lv_nmos w=40u   l=16u ng=16 ; IF 1, 16 nMOS units trimmed by the CMFB, with XMsP 5 uA and the 0.52 uA from the DAC
+XMtN   INJN  CMC  degn VSS  sg13_lv_nmos w=40u   l=16u ng=16 ; IF 1, 16 nMOS units trimmed by the CMFB, with XMsN 5 uA and the 0.52 uA from the DAC
 XRdP   degp  VSS  VSS  rppd w=1u l=50.4u b=0 ; 13 kOhm, 70 mV, more than doubles the sink output resistance
 XRdN   degn  VSS  VSS  rppd w=1u l=50.4u b=0 ; 13 kOhm, matched to XRdP
 

@@ -11,16 +11,16 @@ Xclkb clkb CLK VDD VSS sg13g2_inv_1
 Xclkn CLKN clkb VDD VSS sg13g2_buf_1 ; controller clock, rising when CLK falls
 
 * phase 1 latch half
-* The gap stages are kit inverters loaded by MIM capacitors. Both delays run from the latch output at once,
+* The gap stage is a kit inverter loaded by a MIM capacitor and squared by the next inverter, so that no
+* slow edge reaches a gate with stacked inputs. Both delays run from the latch output at once,
 * so that a clock edge passes through one lead and one gap with nothing trailing: the transient cost of this cell
 * is set by how long some stage is switching after each edge.
 Xnor1 n1 clkb PH2 VDD VSS sg13g2_nor2_1 ; high only after phase 2 has fully opened
 Xd1a d1a n1 VDD VSS sg13g2_inv_1
 Xd1b d1b d1a VDD VSS sg13g2_inv_1 ; lead tap, two bare inverters and the late gate
 Xd1c d1c d1b VDD VSS sg13g2_inv_1
-XCd1c d1c VSS cap_cmim w=10.6u l=10.6u ; 170 fF, most of the gap
-Xd1d d1d d1c VDD VSS sg13g2_inv_1 ; gap tap, 1 ns at ff, -40 C
-XCd1d d1d VSS cap_cmim w=10.6u l=10.6u
+XCd1c d1c VSS cap_cmim w=17u l=17u ; 430 fF, most of the gap
+Xd1d d1d d1c VDD VSS sg13g2_inv_1 ; gap tap, 1 ns at ff, -40 C, squared before the gates
 Xe1 PH1E n1 d1d VDD VSS sg13g2_and2_2 ; rises after the gap, falls at once
 Xp1b PH1B PH1E d1b d1d VDD VSS sg13g2_o21ai_1 ; late phase, falls one lead after the early one
 Xp1 PH1 PH1B VDD VSS sg13g2_inv_2
@@ -30,9 +30,8 @@ Xnor2 n2 CLK PH1 VDD VSS sg13g2_nor2_1
 Xd2a d2a n2 VDD VSS sg13g2_inv_1
 Xd2b d2b d2a VDD VSS sg13g2_inv_1
 Xd2c d2c d2b VDD VSS sg13g2_inv_1
-XCd2c d2c VSS cap_cmim w=10.6u l=10.6u
+XCd2c d2c VSS cap_cmim w=17u l=17u
 Xd2d d2d d2c VDD VSS sg13g2_inv_1
-XCd2d d2d VSS cap_cmim w=10.6u l=10.6u
 Xe2 PH2E n2 d2d VDD VSS sg13g2_and2_2
 Xp2b PH2B PH2E d2b d2d VDD VSS sg13g2_o21ai_1
 Xp2 PH2 PH2B VDD VSS sg13g2_inv_2

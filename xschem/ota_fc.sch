@@ -77,30 +77,30 @@ C {lab_pin.sym} 700 240 0 0 {name=l34 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 740 270 0 0 {name=l35 sig_type=std_logic lab=INJN}
 C {lab_pin.sym} 740 240 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {IF 1, 20 nMOS cascode units, L traded between gm/gds and the folding pole} 680 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=MsP model=sg13_lv_nmos spiceprefix=X w=67.5u l=16u ng=27 m="1 as=13.2p ad=13.2p ps=80.56u pd=80.56u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=MsP model=sg13_lv_nmos spiceprefix=X w=70u l=16u ng=28 m="1 as=14.05p ad=13.3p ps=86.24u pd=80.64u"}
 C {lab_pin.sym} 1100 210 0 0 {name=l37 sig_type=std_logic lab=INJP}
 C {lab_pin.sym} 1060 240 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1100 270 0 0 {name=l39 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 1100 240 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {IF 1, 27 nMOS units, long for ro and flicker} 1040 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MsN model=sg13_lv_nmos spiceprefix=X w=67.5u l=16u ng=27 m="1 as=13.2p ad=13.2p ps=80.56u pd=80.56u"}
+T {IF 1, 28 nMOS units, long for ro and flicker; one carries the DAC's common-mode current} 1040 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MsN model=sg13_lv_nmos spiceprefix=X w=70u l=16u ng=28 m="1 as=14.05p ad=13.3p ps=86.24u pd=80.64u"}
 C {lab_pin.sym} 1460 210 0 0 {name=l41 sig_type=std_logic lab=INJN}
 C {lab_pin.sym} 1420 240 0 0 {name=l42 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1460 270 0 0 {name=l43 sig_type=std_logic lab=degn}
 C {lab_pin.sym} 1460 240 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {IF 1, 27 nMOS units, long for ro and flicker} 1400 280 0 0 0.2 0.2 {}
+T {IF 1, 28 nMOS units, long for ro and flicker; one carries the DAC's common-mode current} 1400 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MtP model=sg13_lv_nmos spiceprefix=X w=40u l=16u ng=16 m="1 as=8.35p ad=7.6p ps=51.68u pd=46.08u"}
 C {lab_pin.sym} 1820 210 0 0 {name=l45 sig_type=std_logic lab=INJP}
 C {lab_pin.sym} 1780 240 0 0 {name=l46 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1820 270 0 0 {name=l47 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 1820 240 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {IF 1, 16 nMOS units trimmed by the CMFB, with XMsP 5 uA and the 0.4 uA from the DAC} 1760 280 0 0 0.2 0.2 {}
+T {IF 1, 16 nMOS units trimmed by the CMFB, with XMsP 5 uA and the 0.52 uA from the DAC} 1760 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MtN model=sg13_lv_nmos spiceprefix=X w=40u l=16u ng=16 m="1 as=8.35p ad=7.6p ps=51.68u pd=46.08u"}
 C {lab_pin.sym} 20 450 0 0 {name=l49 sig_type=std_logic lab=INJN}
 C {lab_pin.sym} -20 480 0 0 {name=l50 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 20 510 0 0 {name=l51 sig_type=std_logic lab=degn}
 C {lab_pin.sym} 20 480 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {IF 1, 16 nMOS units trimmed by the CMFB, with XMsN 5 uA and the 0.4 uA from the DAC} -40 520 0 0 0.2 0.2 {}
+T {IF 1, 16 nMOS units trimmed by the CMFB, with XMsN 5 uA and the 0.52 uA from the DAC} -40 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 360 480 0 0 {name=RdP model=rppd spiceprefix=X w=1u l=50.4u b=0 body=VSS}
 C {lab_pin.sym} 360 450 0 0 {name=l53 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 360 510 0 0 {name=l54 sig_type=std_logic lab=VSS}
