@@ -58,9 +58,11 @@ build/cosim/cal_ctrl.vvp: cosim/cal_ctrl_cosim.v build/synth/cal_ctrl.json
 # ----------------------------------------------------------------------------
 # benches
 # ----------------------------------------------------------------------------
-# whole-circuit benches at typical, one thread each
+# whole-circuit benches at typical, one thread each, without the CI budget on their run time
 main: all
-	signoff sim -j 2 --out build/signoff/main signoff/brelta.toml whole track --corner tt
+	sed -e 's/^name = "brelta"/name = "brelta_main"/' -e 's/^minutes = 30$$/minutes = 240/' \
+	    -e 's/^minutes = 45$$/minutes = 360/' signoff/brelta.toml > build/main.toml
+	signoff sim -j 2 --out build/signoff/main build/main.toml whole track --corner tt
 
 signoff: all
 	signoff run signoff/brelta.toml

@@ -24,6 +24,8 @@ rservo servo_drive servo 1e9
 cservo servo 0 1
 
 * common-mode servo on CMC, DC alone
+* An integrating servo, or a gain of 500, let some seeds settle on a false operating point or none, so this servo
+* is proportional with a gain of 20. It leaves the output common mode about 6 mV from VCMO (see offset_bias_point).
 ecm cmc_drive vbn cm_error 0 20
 ecmsense cm_error 0 value={(v(outp) + v(outn)) / 2 - v(vcmo)}
 rcm cmc_drive cmc 1e9
@@ -63,3 +65,8 @@ rd6 d6_src d6 1k
 rd7 d7_src d7 1k
 rd8 d8_src d8 1k
 rd9 d9_src d9 1k
+
+* starting point of every operating point, from the typical corner
+.nodeset v(vbp)={vdd-0.455} v(vbpc)={vdd-0.62} v(vbnc)=0.52 v(vbn)=0.34 v(injp)=0.2 v(injn)=0.2 v(xbias.x)=0
++ v(outp)={vdd/2} v(outn)={vdd/2} v(cmc)=0.34 v(inp)={vdd/4} v(inn)={vdd/4}
++ v(iref)={vdd-0.42} v(xdac.sump)={vdd-0.1} v(xdac.sumn)={vdd-0.1} v(xdac.gatep)={vdd-0.4} v(xdac.gaten)={vdd-0.4} v(xdac.n9)=0.44

@@ -26,19 +26,21 @@ wire loads; nothing is drawn yet. Each names the bench of `signoff/brelta.toml` 
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Trim time from reset release | see section 4 | 128 clocks | whole |
-| Distance of the trim code from its ends | see section 4 | >= 1 code | whole |
-| Power, every source, clock running | see section 4 | 40 uW | whole |
-| DC tracking error, sinc3 windows | see section 4 | 0.5 % of FS | track |
-| Residual offset, 2 seeds | 0.6 to 3.4 uV | 150 uV | offset |
-| Untrimmed offset, 2 seeds | 47 to 590 uV | reported | offset |
+| Trim time from reset release | not yet measured (section 4) | 128 clocks | whole |
+| Distance of the trim code from its ends | not yet measured (section 4) | >= 1 code | whole |
+| Power, every source, clock running | not yet measured (section 4) | 40 uW | whole |
+| DC tracking error, sinc3 windows | not yet measured (section 4) | 0.5 % of FS | track |
+| Residual offset, worst of 20 seeds | 36.7 uV | 150 uV | offset |
+| Untrimmed offset, 20 seeds | 4.8 to 593 uV | reported | offset |
+| Trim codes reached, 20 seeds | 517 to 556 | 1 to 1022 | offset |
 | OTA1 DC gain | 70.5 dB | 60 dB | ota1 |
+| Supply current of the bias and both OTAs, with the DAC | 5.6 + 10.0 + 2.5 uA | | bias |
 | OTA1 input noise at 1 kHz, .noise estimate | 90 nV/rtHz | 150 nV/rtHz | ota1 |
 | Integrator 1 phase margin, differential / common mode | 78.5 / 97 deg | 60 / 45 deg | loop1 |
 | Integrator 2 phase margin, differential / common mode | 79.6 / 89 deg | 60 / 45 deg | loop2 |
 | Largest charge step, summing-node error | 0.90 mV | 1 mV | slew |
 | Comparator decision, 1 mV | 2.6 ns | 200 ns | comparator |
-| Phase non-overlap / early-phase lead | 1.86 / 0.97 ns | >= 1 / >= 0.5 ns | phase_gen |
+| Phase non-overlap / early-phase lead | 1.75 / 0.97 ns (1.06 / 0.61 ns at ff, -40 C) | >= 1 / >= 0.5 ns | phase_gen |
 | Trim DAC smallest step / full scale | 3.24 / 930 nA | | cal_dac |
 
 ## 2. Tools
@@ -76,3 +78,18 @@ The two whole-circuit benches ramp VDD, release RST_N 120 us later and let the c
 runs every block and the controller's kit cells as transistors (about 1,900 MOS) through the trim and 20
 conversion clocks at +0.5 FS. `track` co-simulates the controller's gate netlist in Icarus through kit-cell
 buffers and applies +0.5 FS for 200 clocks, then -0.7 FS and +0.7 FS for 140 clocks each.
+
+Neither bench has finished yet. On one thread at tt the phase generator's edges cost about 1,000 transient
+points a clock, at 40 ms a point for the whole circuit with the controller (about 1,900 MOS) and 12 ms without
+it, so whole needs about 90 minutes and track about two hours, three times the budgets of 30 and 45 minutes
+that the configuration holds. CI therefore stops both at their budgets and their rows stay on the list of open
+items. Runs made without the budget (`make main`) stopped earlier: the power-up transient ends with ngspice's
+time step too small at a clock edge (whole at 21.5 us, track at 78 us, at tt), and the same happens in the
+start-up bench at every corner. That is the first item to mend.
+
+## 5. CI
+
+`.ci/run` installs numpy, scipy and pytest from PyPI (make and rsync from Debian where they are missing),
+builds everything from source, prints signoff/pending, runs `signoff run signoff/brelta.toml` and then
+`make test`. It passes with an empty HOME. CI aims at 30 minutes; the run recorded below is bounded by the
+45-minute budget of track.
