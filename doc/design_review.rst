@@ -36,25 +36,31 @@ The findings of the first round are listed below.
      - high
      - CMC is a port, held in single-block decks by a DC-only servo; the decks disable ngspice's transient
        fallback, so a failed operating point fails the run.
-     - benches/ota1.sp and benches/offset.sp hold CMC; ota1 prints cm_error_mv. Result in the datasheet.
+     - ota1, loop1, loop2 and offset hold CMC and print cm_error_mv, each with its own row. ota1 0.04 mV,
+       loop1 0.0015 mV, loop2 0.0005 mV at tt; offset 5.9 to 6.5 mV (its proportional servo, open). At ss,
+       -40 C the operating points of the DC benches do not converge and fail, which is open.
    * - DR-3
      - A trim found at 27 C drifts by about 0.2 of the untrimmed offset at 85 C and -40 C.
      - medium
      - None in this design; the drift is reported. A gm-tracking DAC reference is the remedy once the
        specification is built.
-     - benches/offset.py prints residual_drift_uv for every seed and corner.
+     - benches/offset.py prints residual_drift_uv for every seed. Rows with samples run at tt alone, where the
+       drift equals the residual (up to 36.7 uV); the other corners were not run.
    * - DR-4
      - At +0.7 FS with D = -1, OTA1 with 8 uA could not both slew 1.53 pC a side and settle.
      - high
      - OTA1 at 10 uA (5 uA pair, 2.5 uA a folded branch).
      - benches/slew.sp: summing-node error at the end of phase 2 after the largest step, own row at tt and
-       ss_cold.
+       ss_cold. 0.90 mV at tt (limit 1 mV); at ss_cold the power-up transient stops with a time step too small,
+       which is open.
    * - DR-5
      - The whole circuit with the controller as transistors cannot run in CI's time.
      - high
      - Two whole-circuit benches (whole on transistors, track with the controller co-simulated); at most 24 cell
        stages from a CLK edge; gap and lead delays each act on one edge only.
-     - Seconds per clock of whole and track, printed by each run and recorded in the README.
+     - Both benches print seconds_per_clock. Neither run has finished: about 1,000 points a clock at 40 ms
+       (whole) and 12 ms (track) a point, about three times the budgets, and the power-up transient stops with a
+       time step too small at a clock edge. Open, recorded in the README.
    * - DR-6
      - A short triangular tracking window errs by up to 1 % of FS on the ideal loop.
      - high
@@ -94,7 +100,8 @@ The cases of the second round were found by reading the plan alone.
      - No switch across Ci1 or Ci2. int_rst holds the summing nodes and OTA inputs at VCMI and shorts the two
        outputs, whose common mode the OTA's own feedback sets at VCMO; it is retimed to the rising CLK edge, so it
        is released before the first integrating phase.
-     - benches/slew.sp starts from that reset; whole and track run through it.
+     - benches/slew.sp starts from that reset and integrates 0.2536 V of x1 in the first phase 2 after it
+       (0.255 V ideal) at tt. Fixed.
    * - 2.2
      - No configuration of kind analog covers the drawn OTA1 and DAC, so DRC, LVS and the extracted netlist are
        never judged.

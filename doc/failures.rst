@@ -129,3 +129,25 @@ runs at tt unless a corner is named.
 5.4 DAC reference current
     The bias mirror was first sized for 0.8 uA into the DAC, whose ladder needs 0.2 uA for a smallest step
     under 60 uV at 85 C. The sink is now 1.6 units by width.
+
+5.5 Output common mode set by the DAC current
+    With the DAC's 0.52 uA a side the first OTA's output common mode sat 14.5 mV above VCMO in the start-up
+    bench, because its SC-CMFB is proportional and the trimmed sinks needed a higher gate. One more unit on
+    VBN in each fixed sink now carries the DAC's common-mode current. The start-up bench has not run to its end
+    since (section 6).
+
+6. Simulation
+-------------
+
+6.1 Time step too small at a clock edge
+    The whole-circuit and start-up transients stop with ngspice's time step too small at some clock edge during
+    power-up, at every corner. A supply resistance of 1 ohm (with or without decoupling), reltol 3e-3 and above,
+    and the default gmin of 1e-12 made it come earlier; 10 mOhm, reltol 2e-3 and gmin 1e-11 move it later but do
+    not remove it, nor do trapezoidal integration, a sine clock, a stiffer common-mode string or removing the
+    comparator, the mux or the second integrator one at a time. Not mended yet.
+
+6.2 Trim search on a false operating point
+    An integrating CMC servo in the trim search let some seeds settle on an operating point with 30 dB of
+    gain, and a proportional gain of 500 left two seeds with none. The servo is proportional with a gain of 20,
+    which leaves the output common mode about 6 mV from VCMO, and every operating point starts from nodesets
+    at the typical values.
