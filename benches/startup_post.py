@@ -23,10 +23,10 @@ def run():
     vdd = float(os.environ["SIGNOFF_VDD"])
     record = measure.read_columns(folder / "startup.txt", NAMES)
     time = record["time"]
-    supply_on = bench.first_crossing(time, record["vdd"], 0.9 * vdd)
+    supply_on = measure.first_crossing(time, record["vdd"], 0.9 * vdd)
 
     # supply charge in each clock period stands for the bias currents
-    edges = bench.crossings(time, record["clk"], vdd / 2)
+    edges = measure.crossings(time, record["clk"], vdd / 2)
     edges = edges[edges > supply_on]
     if len(edges) < 8:
         raise measure.MeasureError("too few clocks after the supply came up")

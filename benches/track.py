@@ -12,10 +12,6 @@ import numpy as np
 
 from brelta import bench, measure
 
-PERIOD = 1 / 256e3
-CLOCK_START = 2e-6
-RELEASE = 131e-6
-TRIM_CLOCKS = 72
 FULL_SCALE = 0.6
 STEPS = [(0.5, 200), (-0.7, 140), (0.7, 140)]  # input in FS, conversion clocks
 FIRST_WINDOW = (21, 200)  # conversion clocks of the first step
@@ -28,11 +24,11 @@ def run():
     vdd = corner["vdd"]
 
     # the steps follow the expected end of the trim; the windows are placed on the measured one
-    start = RELEASE + TRIM_CLOCKS * PERIOD
-    step2 = start + STEPS[0][1] * PERIOD
-    step3 = step2 + STEPS[1][1] * PERIOD
-    stop = step3 + (STEPS[2][1] + 2) * PERIOD
-    values = {"rst_release": RELEASE, "stop_time": stop, "step_time2": step2, "step_time3": step3}
+    start = bench.RELEASE + bench.TRIM_CLOCKS * bench.PERIOD
+    step2 = start + STEPS[0][1] * bench.PERIOD
+    step3 = step2 + STEPS[1][1] * bench.PERIOD
+    stop = step3 + (STEPS[2][1] + 2) * bench.PERIOD
+    values = {"rst_release": bench.RELEASE, "stop_time": stop, "step_time2": step2, "step_time3": step3}
     values |= {f"input{index + 1}": level * FULL_SCALE for index, (level, _) in enumerate(STEPS)}
     body = bench.stimulus(["supplies.sp", "track.sp"], values)
     link = corner["folder"] / "cal_ctrl.vvp"
@@ -44,28 +40,28 @@ def run():
     record = measure.read_columns(corner["folder"] / "track.txt", NAMES)
     time = record["time"]
 
-    release = bench.first_crossing(time, record["rst_n"], vdd / 2)
-    done = bench.first_crossing(time, record["cal_done"], vdd / 2, after=release)
-    rising = bench.crossings(time, record["clk"], vdd / 2)
+    release = measure.first_crossing(time, record["rst_n"], vdd / 2)
+    done = measure.first_crossing(time, record["cal_done"], vdd / 2, after=release)
+    rising = measure.crossings(time, record["clk"], vdd / 2)
     instants = rising[rising > done]
     bits = measure.sample_bits(time, record["bs"], instants, vdd / 2)
 
     # windows: conversion clocks 21 to 200 of the first step, the last 118 of each later one
     windows = [(bits[FIRST_WINDOW[0] - 1:FIRST_WINDOW[1]], STEPS[0][0])]
-    for (level, _), end in zip(STEPS[1:], (step3, stop - 2 * PERIOD)):
+    for (level, _), end in zip(STEPS[1:], (step3, stop - 2 * bench.PERIOD)):
         inside = instants <= end
         last = int(np.count_nonzero(inside))
         if last < LAST_CLOCKS:
             raise measure.MeasureError(f"the step to {level} FS holds only {last} clocks")
         windows.append((bits[last - LAST_CLOCKS:last], level))
     errors = [abs(measure.sinc3_mean(window) - level) * 100 for window, level in windows]
-    figures = {"track_error_pct": measure.tracking_error_pct(windows), "final_code": bench.read_code(time, record, done + 2 * PERIOD, vdd)}
+    figures = {"track_error_pct": measure.tracking_error_pct(windows), "final_code": measure.read_code(time, record, done + 2 * bench.PERIOD, vdd / 2)}
     for (level, _), error, (window, _) in zip(STEPS, errors, windows):
         name = f"{'plus' if level > 0 else 'minus'}_{abs(level) * 10:.0f}"
         figures[f"error_{name}_pct"] = error
         figures[f"mean_{name}"] = measure.sinc3_mean(window)
     figures["plain_mean_first"] = measure.plain_mean(windows[0][0])
-    figures["seconds_per_clock"] = seconds / ((time[-1] - CLOCK_START) / PERIOD)
+    figures["seconds_per_clock"] = seconds / ((time[-1] - bench.CLOCK_START) / bench.PERIOD)
     return figures
 
 

@@ -11,10 +11,6 @@ import numpy as np
 
 from brelta import bench, measure
 
-PERIOD = 1 / 256e3
-CLOCK_START = 2e-6
-RELEASE = 131e-6  # VDD settles at 11 us, and RST_N is released 120 us later
-TRIM_CLOCKS = 72  # two of them in the reset synchroniser
 CONVERSION_CLOCKS = 20
 INPUT = 0.5 * 0.6  # +0.5 FS, differential volts
 NAMES = ["clk", "rst_n", "bs", "cal_done"] + [f"code{bit}" for bit in range(9, -1, -1)] + [
@@ -24,24 +20,24 @@ NAMES = ["clk", "rst_n", "bs", "cal_done"] + [f"code{bit}" for bit in range(9, -
 def run():
     corner = bench.environment()
     vdd = corner["vdd"]
-    stop = RELEASE + (TRIM_CLOCKS + CONVERSION_CLOCKS + 3) * PERIOD
-    body = bench.stimulus(["supplies.sp", "whole.sp"], {"rst_release": RELEASE, "stop_time": stop, "conv_input": INPUT})
+    stop = bench.RELEASE + (bench.TRIM_CLOCKS + CONVERSION_CLOCKS + 3) * bench.PERIOD
+    body = bench.stimulus(["supplies.sp", "whole.sp"], {"rst_release": bench.RELEASE, "stop_time": stop, "conv_input": INPUT})
     _, seconds = bench.simulate("whole", bench.deck(f"whole modulator at {corner['corner']}", body))
     record = measure.read_columns(corner["folder"] / "whole.txt", NAMES)
     time = record["time"]
 
     # trim time in controller clocks, which are the falling edges of CLK
-    release = bench.first_crossing(time, record["rst_n"], vdd / 2)
-    done = bench.first_crossing(time, record["cal_done"], vdd / 2, after=release)
-    falling = bench.crossings(time, record["clk"], vdd / 2, rising=False)
+    release = measure.first_crossing(time, record["rst_n"], vdd / 2)
+    done = measure.first_crossing(time, record["cal_done"], vdd / 2, after=release)
+    falling = measure.crossings(time, record["clk"], vdd / 2, rising=False)
     cal_clocks = int(np.count_nonzero((falling > release) & (falling <= done)))
 
     # held code
-    code = bench.read_code(time, record, done + 2 * PERIOD, vdd)
+    code = measure.read_code(time, record, done + 2 * bench.PERIOD, vdd / 2)
 
     # power over the conversion clocks, every source
-    rising = bench.crossings(time, record["clk"], vdd / 2)
-    converting = rising[rising > done + PERIOD]
+    rising = measure.crossings(time, record["clk"], vdd / 2)
+    converting = rising[rising > done + bench.PERIOD]
     if len(converting) < CONVERSION_CLOCKS // 2:
         raise measure.MeasureError(f"only {len(converting)} conversion clocks in the record")
     start, end = converting[0], converting[-1]
@@ -58,7 +54,7 @@ def run():
         "final_code": code,
         "power_uw": power * 1e6,
         "bs_mean": measure.plain_mean(bits),
-        "seconds_per_clock": seconds / ((time[-1] - CLOCK_START) / PERIOD),
+        "seconds_per_clock": seconds / ((time[-1] - bench.CLOCK_START) / bench.PERIOD),
     }
 
 

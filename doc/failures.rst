@@ -99,7 +99,7 @@ runs at tt unless a corner is named.
 4.1 Too costly to simulate
     The first phase generator used one chain of five sg13g2_dlygate4sd3_1 cells on both edges of each phase
     and took about 1,800 transient points a clock. The cost is set by how long some stage is switching after a
-    clock edge. The gap now acts on the rising edge of the early phase alone and the lead on the falling edge
+    clock edge. The gap now acts on the rising edge of the early phase alone and the early-phase lead on the falling edge
     of the late phase alone, both taken from one chain of MIM-loaded kit inverters, and the comparator fires
     as phase 2 opens so that its regeneration overlaps the chain.
 

@@ -42,6 +42,28 @@ def test_bits_are_sampled_at_their_instants():
         measure.sample_bits(time, voltage, [3.5], 0.6)
 
 
+def test_crossings_in_each_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    voltage = np.array([0.0, 1.2, 1.2, 0.0, 1.2])
+    assert list(measure.crossings(time, voltage, 0.6)) == pytest.approx([0.5, 3.5])
+    assert list(measure.crossings(time, voltage, 0.6, rising=False)) == pytest.approx([2.5])
+    assert measure.first_crossing(time, voltage, 0.6, after=1.0) == pytest.approx(3.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, voltage, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, voltage[:3], 0.6)
+
+
+def test_code_is_read_with_bit_9_most_significant():
+    time = np.array([0.0, 1.0])
+    record = {f"code{bit}": np.zeros(2) for bit in range(10)}
+    record["code9"] = np.full(2, 1.2)
+    record["code0"] = np.full(2, 1.2)
+    assert measure.read_code(time, record, 0.5, 0.6) == 513
+    with pytest.raises(KeyError):
+        measure.read_code(time, {"code9": np.zeros(2)}, 0.5, 0.6)
+
+
 # ----------------------------------------------------------------------------
 # bitstream means
 # ----------------------------------------------------------------------------

@@ -8,8 +8,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,6 +19,12 @@ CONTROLLER = "build/synth/cal_ctrl.spice"
 # At the default gmin of 1e-12 the power-up still stopped so at some clock edge at ff and ss; 1e-11 adds 10 pA
 # a volt on each node, far below the trim DAC's smallest step of 3 nA.
 TRANSIENT_OPTIONS = ".option klu method=gear chgtol=1e-16 trtol=1 reltol=2e-3 gmin=1e-11"
+# whole-circuit timing: VDD settles at 11 us and RST_N is released 120 us later; the trim takes 72 clocks,
+# two of them in the reset synchroniser
+PERIOD = 1 / 256e3
+CLOCK_START = 2e-6
+RELEASE = 131e-6
+TRIM_CLOCKS = 72
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal|.*timestep too small|.*simulation\(s\) aborted)")
 
 
@@ -58,7 +62,7 @@ def deck(title, body, levels=LEVELS, controller=True, options=TRANSIENT_OPTIONS)
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, text, minutes=None):
+def simulate(name, text):
     """Run one ngspice deck in the run folder; returns the log's text and the seconds it took."""
     folder = environment()["folder"]
     path = folder / f"{name}.sp"
@@ -66,32 +70,13 @@ def simulate(name, text, minutes=None):
     log = folder / f"{name}.log"
     begun = time.time()
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              timeout=None if minutes is None else minutes * 60)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     seconds = time.time() - begun
     output = log.read_text(errors="replace")
     failures = [line.strip() for line in FAILURES.findall(output)]
     if done.returncode != 0 or failures:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {failures[:2]}; see {log}")
     return output, seconds
-
-
-def crossings(time, voltage, level, rising=True):
-    """Times at which a waveform crosses a level, by linear interpolation."""
-    above = voltage > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def first_crossing(time, voltage, level, rising=True, after=None):
-    found = crossings(time, voltage, level, rising)
-    if after is not None:
-        found = found[found > after]
-    if len(found) == 0:
-        raise MeasureError(f"the signal never crosses {level:.3g} V {'rising' if rising else 'falling'}")
-    return float(found[0])
 
 
 def report(figures):
@@ -105,7 +90,7 @@ def main(run):
     """Entry point for a bench script: any failure exits non-zero, so signoff sees the run as failed."""
     try:
         report(run())
-    except (BenchError, MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, MeasureError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
@@ -117,8 +102,3 @@ def stimulus(names, values):
         text = re.sub(rf"\b{key}\b", f"{value:.9g}", text)
     return text
 
-
-def read_code(time, record, instant, vdd):
-    """The 10-bit trim code held on code9 ... code0 at one instant."""
-    from .measure import sample_bits
-    return sum(int(sample_bits(time, record[f"code{bit}"], [instant], vdd / 2)[0]) << bit for bit in range(10))

@@ -47,6 +47,32 @@ def sample_bits(time, voltage, edges, threshold):
     return (levels > threshold).astype(int)
 
 
+def crossings(time, voltage, level, rising=True):
+    """Times at which a waveform crosses a level in one direction, by linear interpolation."""
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    if len(time) != len(voltage) or len(time) < 2:
+        raise MeasureError("a waveform needs two or more points and a time for each")
+    above = voltage > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_crossing(time, voltage, level, rising=True, after=None):
+    found = crossings(time, voltage, level, rising)
+    if after is not None:
+        found = found[found > after]
+    if len(found) == 0:
+        raise MeasureError(f"the signal never crosses {level:.3g} V {'rising' if rising else 'falling'}")
+    return float(found[0])
+
+
+def read_code(time, record, instant, threshold, bits=10):
+    """The trim code held on code9 ... code0 of a record at one instant."""
+    return sum(int(sample_bits(time, record[f"code{bit}"], [instant], threshold)[0]) << bit for bit in range(bits))
+
+
 # ----------------------------------------------------------------------------
 # bitstream means
 # ----------------------------------------------------------------------------
