@@ -92,5 +92,5 @@ start-up bench at every corner. That is the first item to mend.
 `.ci/run` installs numpy, scipy and pytest from PyPI (make and rsync from Debian where they are missing),
 builds everything from source, prints signoff/pending, runs `signoff run signoff/brelta.toml` and then
 `make test`. It passes with an empty HOME. CI aims at 30 minutes. The last run on a clean clone, on 8 cores,
-took 529 s and ended in SIGNOFF OPEN with 23 tests passed; it is short because whole and track stop during
+took 555 s and ended in SIGNOFF OPEN with 25 tests passed; it is short because whole and track stop during
 power-up (section 4) rather than at their budgets.
