@@ -21,8 +21,8 @@ XMcpP  OUTP  VBPC topp VDD  sg13_lv_pmos w=16u  l=2u   ng=20 ; IF 1.6, 20 pMOS c
 XMcpN  OUTN  VBPC topn VDD  sg13_lv_pmos w=16u  l=2u   ng=20 ; IF 1.6, 20 pMOS cascode units, Vdsat under 0.13 V
 XMcnP  OUTP  VBNC INJP VSS  sg13_lv_nmos w=18.75u l=6u ng=20 ; IF 1, 20 nMOS cascode units, L traded between gm/gds and the folding pole
 XMcnN  OUTN  VBNC INJN VSS  sg13_lv_nmos w=18.75u l=6u ng=20 ; IF 1, 20 nMOS cascode units, L traded between gm/gds and the folding pole
-XMsP   INJP  VBN  degp VSS  sg13_lv_nmos w=70u   l=16u ng=28 ; IF 1, 28 nMOS units, long for ro and flicker; one carries the DAC's common-mode current
-XMsN   INJN  VBN  degn VSS  sg13_lv_nmos w=70u   l=16u ng=28 ; IF 1, 28 nMOS units, long for ro and flicker; one carries the DAC's common-mode current
+XMsP   INJP  VBN  degp VSS  sg13_lv_nmos w=77.5u l=16u ng=31 ; IF 1, 31 nMOS units, long for ro and flicker; the count puts CMC at VBN at tt
+XMsN   INJN  VBN  degn VSS  sg13_lv_nmos w=77.5u l=16u ng=31 ; IF 1, 31 nMOS units, long for ro and flicker; the count puts CMC at VBN at tt
 XMtP   INJP  CMC  degp VSS  sg13_lv_nmos w=40u   l=16u ng=16 ; IF 1, 16 nMOS units trimmed by the CMFB, with XMsP 5 uA and the 0.52 uA from the DAC
 XMtN   INJN  CMC  degn VSS  sg13_lv_nmos w=40u   l=16u ng=16 ; IF 1, 16 nMOS units trimmed by the CMFB, with XMsN 5 uA and the 0.52 uA from the DAC
 XRdP   degp  VSS  VSS  rppd w=1u l=50.4u b=0 ; 13 kOhm, 70 mV, more than doubles the sink output resistance
@@ -32,10 +32,10 @@ XRdN   degn  VSS  VSS  rppd w=1u l=50.4u b=0 ; 13 kOhm, matched to XRdP
 * switched-capacitor common-mode feedback
 * ----------------------------------------------------------------------------
 * CMC reaches only capacitors, switches and the gates of XMtP and XMtN, so it has no DC operating point.
-XCcP   CMC   OUTP cap_cmim w=14.14u l=14.14u ; 300 fF sense capacitor
-XCcN   CMC   OUTN cap_cmim w=14.14u l=14.14u ; 300 fF sense capacitor
-XCsP   cstp  csbp cap_cmim w=11.55u l=11.55u ; 200 fF refresh capacitor
-XCsN   cstn  csbn cap_cmim w=11.55u l=11.55u ; 200 fF refresh capacitor
+XCcP   CMC   OUTP cap_cmim w=25.82u l=25.82u ; 1 pF sense capacitor, a third of the 7.7 pF of sink gates on CMC
+XCcN   CMC   OUTN cap_cmim w=25.82u l=25.82u ; 1 pF sense capacitor
+XCsP   cstp  csbp cap_cmim w=20u    l=20u    ; 600 fF refresh capacitor, 0.375 of the error a clock
+XCsN   cstn  csbn cap_cmim w=20u    l=20u    ; 600 fF refresh capacitor
 XS1nP  OUTP  PH1  cstp VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ; switch, minimum length
 XS1pP  OUTP  PH1B cstp VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 ; switch, minimum length
 XS2nP  VCMO  PH2  cstp VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ; switch, minimum length

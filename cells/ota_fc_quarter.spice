@@ -21,8 +21,8 @@ XMcpP  OUTP  VBPC topp  VDD sg13_lv_pmos w=4u     l=2u   ng=5  ; IF 1.6, 5 pMOS 
 XMcpN  OUTN  VBPC topn  VDD sg13_lv_pmos w=4u     l=2u   ng=5  ; IF 1.6, 5 pMOS cascode units
 XMcnP  OUTP  VBNC foldp VSS sg13_lv_nmos w=4.69u  l=6u   ng=5  ; IF 1, 5 nMOS cascode units
 XMcnN  OUTN  VBNC foldn VSS sg13_lv_nmos w=4.69u  l=6u   ng=5  ; IF 1, 5 nMOS cascode units
-XMsP   foldp VBN  degp  VSS sg13_lv_nmos w=20u    l=16u  ng=8  ; IF 1, 8 nMOS units (1 uA)
-XMsN   foldn VBN  degn  VSS sg13_lv_nmos w=20u    l=16u  ng=8  ; IF 1, 8 nMOS units (1 uA)
+XMsP   foldp VBN  degp  VSS sg13_lv_nmos w=20.48u l=16u  ng=8  ; IF 1, 8 nMOS units (1 uA), 2.4 % wide so that CMC sits at VBN
+XMsN   foldn VBN  degn  VSS sg13_lv_nmos w=20.48u l=16u  ng=8  ; IF 1, 8 nMOS units (1 uA), 2.4 % wide so that CMC sits at VBN
 XMtP   foldp CMC  degp  VSS sg13_lv_nmos w=5u     l=16u  ng=2  ; IF 1, 2 nMOS units (0.25 uA), the share that the CMFB trims
 XMtN   foldn CMC  degn  VSS sg13_lv_nmos w=5u     l=16u  ng=2  ; IF 1, 2 nMOS units (0.25 uA), the share that the CMFB trims
 XRdP   degp  VSS  VSS   rppd w=0.5u l=109u b=0 ; 56 kOhm, 70 mV as in ota_fc

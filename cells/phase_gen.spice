@@ -2,9 +2,10 @@
 * phase_gen.spice  non-overlapping phases and switch drivers
 * ============================================================================
 * inputs: CLK CAL EQ INTRST D DB
-* outputs: PH1 PH1B PH2 PH2B PH1E PH2E PH1S PH1SB REFP REFPB REFN REFNB CKC CLKN CALD CALB EQD EQB RSTS RSTSB RST1 RST1B
-.subckt phase_gen CLK CAL EQ INTRST D DB PH1 PH1B PH2 PH2B PH1E PH2E PH1S PH1SB REFP REFPB REFN REFNB CKC CLKN
-+ CALD CALB EQD EQB RSTS RSTSB RST1 RST1B VDD VSS
+* outputs: PH1 PH1B PH2 PH2B PH1E PH2E PH2E1 PH1S PH1SB REFP REFPB REFN REFNB CKC CLKN CALD CALB EQD EQB
+*          RSTS RST1 RST1B RST2 RST2B
+.subckt phase_gen CLK CAL EQ INTRST D DB PH1 PH1B PH2 PH2B PH1E PH2E PH2E1 PH1S PH1SB REFP REFPB REFN REFNB CKC
++ CLKN CALD CALB EQD EQB RSTS RST1 RST1B RST2 RST2B VDD VSS
 
 * clock input
 Xclkb clkb CLK VDD VSS sg13g2_inv_1
@@ -33,6 +34,7 @@ Xd2c d2c d2b VDD VSS sg13g2_inv_1
 XCd2c d2c VSS cap_cmim w=17u l=17u
 Xd2d d2d d2c VDD VSS sg13g2_inv_1
 Xe2 PH2E n2 d2d VDD VSS sg13g2_and2_2
+Xe2c PH2E1 n2 d2d CALB VDD VSS sg13g2_and3_2 ; first integrator's summing switch, open through the trim
 Xp2b PH2B PH2E d2b d2d VDD VSS sg13g2_o21ai_1
 Xp2 PH2 PH2B VDD VSS sg13g2_inv_2
 
@@ -45,10 +47,10 @@ Xckc CKC n2 VDD VSS sg13g2_inv_1
 Xs1 PH1S PH1B CALD VDD VSS sg13g2_nor2_2
 Xs1b PH1SB PH1S VDD VSS sg13g2_inv_2
 
-* reference selection in phase 2
-Xrpb REFPB PH2 D VDD VSS sg13g2_nand2_2
+* reference selection in phase 2, none through the trim
+Xrpb REFPB PH2 D CALB VDD VSS sg13g2_nand3_1
 Xrp REFP REFPB VDD VSS sg13g2_inv_2
-Xrnb REFNB PH2 DB VDD VSS sg13g2_nand2_2
+Xrnb REFNB PH2 DB CALB VDD VSS sg13g2_nand3_1
 Xrn REFN REFNB VDD VSS sg13g2_inv_2
 
 * calibration and equaliser drivers
@@ -59,10 +61,12 @@ Xeqd EQD EQB VDD VSS sg13g2_inv_1
 
 * integrator reset, moved to the start of phase 1
 * The controller changes INTRST just after CLK falls, where it would race phase 2. Retiming it on the rising edge
-* lets the first phase 2 after the release integrate a clean sample.
+* lets the first phase 2 after the release integrate a clean sample. INTRST is low through the trim's decisions,
+* so the first integrator's summing nodes float there and Ci1 keeps its charge off OTA1's outputs.
 Xrst rsts_q rsts_qn CLK INTRST VDD VDD VSS sg13g2_dfrbp_1
-Xrsts RSTS rsts_q VDD VSS sg13g2_buf_1
-Xrstsb RSTSB rsts_q VDD VSS sg13g2_inv_1
-Xrst1 RST1 CALD rsts_q VDD VSS sg13g2_nor2b_1 ; output clamp of the first integrator, free in calibration
+Xrsts RSTS rsts_q VDD VSS sg13g2_buf_1 ; first integrator's summing-node clamp
+Xrst1 RST1 CALD rsts_q VDD VSS sg13g2_nor2b_1 ; output short of the first integrator, free in calibration
 Xrst1b RST1B RST1 VDD VSS sg13g2_inv_1
+Xrst2 RST2 rsts_q CALD VDD VSS sg13g2_or2_1 ; second integrator held shorted through the whole trim
+Xrst2b RST2B RST2 VDD VSS sg13g2_inv_1
 .ends

@@ -1,10 +1,10 @@
 * ============================================================================
 * sc_int1.spice  first integrator switches and capacitors
 * ============================================================================
-* inputs: INP INN VREFP VREFN VCMI PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB CALD CALB EQD EQB RSTS RST1 RST1B
-* Cs1 is 2 and Ci1 8 units of 1.5 pF, so the input and reference gain is 0.25 by ratio of equal units. Every bottom plate
-* (MINUS) is on the driven side, away from the summing node.
-.subckt sc_int1 INP INN VREFP VREFN VCMI OTAP OTAN OUTP OUTN PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB
+* inputs: INP INN VREFP VREFN VCMI PH1S PH1SB PH1E PH2E1 REFP REFPB REFN REFNB CALD CALB EQD EQB RSTS RST1 RST1B
+* Cs1 is 2 and Ci1 16 units of 1.5 pF, so the input and reference gain is 0.125 by ratio of equal units. Every bottom
+* plate (MINUS) is on the driven side, away from the summing node.
+.subckt sc_int1 INP INN VREFP VREFN VCMI OTAP OTAN OUTP OUTN PH1S PH1SB PH1E PH2E1 REFP REFPB REFN REFNB
 + CALD CALB EQD EQB RSTS RST1 RST1B VDD VSS
 
 * input sampling, positive side
@@ -32,8 +32,8 @@ XCsn2 rn ln cap_cmim w=31.6u l=31.6u ; Cs1 unit
 * bottom-plate switches on the early phases
 XMcmp rp PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ; switch at 0.3 V, IC 60 on, Ron near 3 kOhm
 XMcmn rn PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ; switch at 0.3 V
-XMsump rp PH2E sp VSS sg13_lv_nmos w=2u l=0.13u ; switch at 0.3 V, to the summing node
-XMsumn rn PH2E sn VSS sg13_lv_nmos w=2u l=0.13u ; switch at 0.3 V
+XMsump rp PH2E1 sp VSS sg13_lv_nmos w=2u l=0.13u ; switch at 0.3 V, to the summing node
+XMsumn rn PH2E1 sn VSS sg13_lv_nmos w=2u l=0.13u ; switch at 0.3 V
 
 * integrating capacitors
 XCip1 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit, 1.5 pF
@@ -44,6 +44,14 @@ XCip5 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
 XCip6 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
 XCip7 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
 XCip8 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCip9 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCip10 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCip11 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCip12 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCip13 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCip14 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCip15 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCip16 sp OUTP cap_cmim w=31.6u l=31.6u ; Ci1 unit
 XCin1 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
 XCin2 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
 XCin3 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
@@ -52,6 +60,14 @@ XCin5 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
 XCin6 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
 XCin7 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
 XCin8 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCin9 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCin10 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCin11 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCin12 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCin13 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCin14 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCin15 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
+XCin16 sn OUTN cap_cmim w=31.6u l=31.6u ; Ci1 unit
 
 * summing nodes to the OTA, cut in calibration
 XMcutp sp CALB OTAN VSS sg13_lv_nmos w=2u l=0.13u ; switch at 0.3 V, in the loop, Ron under 5 kOhm

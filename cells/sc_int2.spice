@@ -1,14 +1,14 @@
 * ============================================================================
 * sc_int2.spice  second integrator switches and capacitors
 * ============================================================================
-* inputs: X1P X1N VREFP VREFN VCMI VCMO PH1 PH1B PH2 PH2B PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB RSTS RSTSB
-* Units of 0.25 pF: Cs2a is 2, Cs2b 1 and Ci2 4 units, so x1 enters with gain 0.5 and the reference with 0.25.
+* inputs: X1P X1N VREFP VREFN VCMI VCMO PH1 PH1B PH2 PH2B PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB RST2 RST2B
+* Units of 0.25 pF: Cs2a is 4, Cs2b 1 and Ci2 4 units, so x1 enters with gain 1 and the reference with 0.25.
 * Cs2b rests at VCMO in phase 1, so each side swings half the reference.
 .subckt sc_int2 X1P X1N VREFP VREFN VCMI VCMO OTAP OTAN OUTP OUTN PH1 PH1B PH2 PH2B PH1S PH1SB PH1E PH2E
-+ REFP REFPB REFN REFNB RSTS RSTSB VDD VSS
++ REFP REFPB REFN REFNB RST2 RST2B VDD VSS
 
 * x1 sampling
-XMxp_n ap PH1S X1P VSS sg13_lv_nmos w=1u l=0.13u ; switch, IC 8 at mid-rail, 0.5 pF settles in under 50 ns
+XMxp_n ap PH1S X1P VSS sg13_lv_nmos w=1u l=0.13u ; switch, IC 8 at mid-rail, 1 pF settles in under 100 ns
 XMxp_p ap PH1SB X1P VDD sg13_lv_pmos w=2u l=0.13u ; switch
 XMxn_n an PH1S X1N VSS sg13_lv_nmos w=1u l=0.13u ; switch
 XMxn_p an PH1SB X1N VDD sg13_lv_pmos w=2u l=0.13u ; switch
@@ -34,8 +34,12 @@ XMrnn_p bn REFNB VREFP VDD sg13_lv_pmos w=2u l=0.13u ; reference switch, crossed
 * sampling capacitors on a shared right plate
 XCap1 rp ap cap_cmim w=12.9u l=12.9u ; Cs2a unit, 0.25 pF
 XCap2 rp ap cap_cmim w=12.9u l=12.9u ; Cs2a unit
+XCap3 rp ap cap_cmim w=12.9u l=12.9u ; Cs2a unit
+XCap4 rp ap cap_cmim w=12.9u l=12.9u ; Cs2a unit
 XCan1 rn an cap_cmim w=12.9u l=12.9u ; Cs2a unit
 XCan2 rn an cap_cmim w=12.9u l=12.9u ; Cs2a unit
+XCan3 rn an cap_cmim w=12.9u l=12.9u ; Cs2a unit
+XCan4 rn an cap_cmim w=12.9u l=12.9u ; Cs2a unit
 XCbp rp bp cap_cmim w=12.9u l=12.9u ; Cs2b unit
 XCbn rn bn cap_cmim w=12.9u l=12.9u ; Cs2b unit
 
@@ -56,8 +60,8 @@ XCin3 OTAP OUTN cap_cmim w=12.9u l=12.9u ; Ci2 unit
 XCin4 OTAP OUTN cap_cmim w=12.9u l=12.9u ; Ci2 unit
 
 * integrator reset, held through calibration
-XMrstp OTAN RSTS VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ; summing node clamp
-XMrstn OTAP RSTS VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ; summing node clamp
-XMrq_n OUTP RSTS OUTN VSS sg13_lv_nmos w=1u l=0.13u ; output short, the OTA's CMFB holds VCMO
-XMrq_p OUTP RSTSB OUTN VDD sg13_lv_pmos w=2u l=0.13u ; output short
+XMrstp OTAN RST2 VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ; summing node clamp
+XMrstn OTAP RST2 VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ; summing node clamp
+XMrq_n OUTP RST2 OUTN VSS sg13_lv_nmos w=1u l=0.13u ; output short, the OTA's CMFB holds VCMO
+XMrq_p OUTP RST2B OUTN VDD sg13_lv_pmos w=2u l=0.13u ; output short
 .ends

@@ -60,10 +60,13 @@ module cal_ctrl (
             unique case (state)
                 SETTLE: begin
                     count <= count + 3'd1;
+                    // The first integrator's summing nodes float from here to the release, so that OTA1
+                    // drives no Ci1 while the comparator reads it.
                     if (count == SETTLE_LAST) begin
                         state   <= DECIDE;
                         count   <= 3'd0;
                         code[9] <= 1'b1;
+                        int_rst <= 1'b0;
                     end
                 end
 
@@ -75,8 +78,9 @@ module cal_ctrl (
                         if (cmp) code[bit_index] <= 1'b0;
                         count <= 3'd0;
                         if (bit_index == 4'd0) begin
-                            state <= RELEASE;
-                            cal   <= 1'b0;
+                            state   <= RELEASE;
+                            cal     <= 1'b0;
+                            int_rst <= 1'b1;
                         end else begin
                             bit_index           <= bit_index - 4'd1;
                             code[bit_index - 1] <= 1'b1;

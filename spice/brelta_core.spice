@@ -10,17 +10,17 @@
 xbias IBIAS vbp vbpc vbnc vbn iref vcmo vcmi VDD VSS bias_mirror
 
 * phases and switch drivers
-xphase CLK CAL EQ INTRST D db ph1 ph1b ph2 ph2b ph1e ph2e ph1s ph1sb refp refpb refn refnb ckc CLKN
-+ cald calb eqd eqb rsts rstsb rst1 rst1b VDD VSS phase_gen
+xphase CLK CAL EQ INTRST D db ph1 ph1b ph2 ph2b ph1e ph2e ph2e1 ph1s ph1sb refp refpb refn refnb ckc CLKN
++ cald calb eqd eqb rsts rst1 rst1b rst2 rst2b VDD VSS phase_gen
 
 * first integrator
 xint1 INP INN VREFP VREFN vcmi vcmo x1p x1n cmc1 vbp vbpc vbnc vbn iref
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 ph1 ph1b ph2 ph2b ph1s ph1sb ph1e ph2e
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 ph1 ph1b ph2 ph2b ph1s ph1sb ph1e ph2e1
 + refp refpb refn refnb cald calb eqd eqb rsts rst1 rst1b VDD VSS integrator1
 
 * second integrator
 xint2 x1p x1n VREFP VREFN vcmi vcmo x2p x2n cmc2 vbp vbpc vbnc vbn
-+ ph1 ph1b ph2 ph2b ph1s ph1sb ph1e ph2e refp refpb refn refnb rsts rstsb VDD VSS integrator2
++ ph1 ph1b ph2 ph2b ph1s ph1sb ph1e ph2e refp refpb refn refnb rst2 rst2b VDD VSS integrator2
 
 * quantiser
 xmux x1p x1n x2p x2n cald calb cmpp cmpn VDD VSS cmp_mux
@@ -60,7 +60,9 @@ cw_calb calb VSS 10f
 cw_eqd eqd VSS 10f
 cw_eqb eqb VSS 10f
 cw_rsts rsts VSS 10f
-cw_rstsb rstsb VSS 10f
+cw_ph2e1 ph2e1 VSS 10f
+cw_rst2 rst2 VSS 10f
+cw_rst2b rst2b VSS 10f
 cw_rst1 rst1 VSS 10f
 cw_rst1b rst1b VSS 10f
 .ends

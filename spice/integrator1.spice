@@ -2,11 +2,11 @@
 * integrator1.spice  first integrator with its offset trim
 * ============================================================================
 .subckt integrator1 INP INN VREFP VREFN VCMI VCMO OUTP OUTN CMC VBP VBPC VBNC VBN IREF
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 PH1 PH1B PH2 PH2B PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 PH1 PH1B PH2 PH2B PH1S PH1SB PH1E PH2E1 REFP REFPB REFN REFNB
 + CALD CALB EQD EQB RSTS RST1 RST1B VDD VSS
 
 * switches and capacitors
-xsc INP INN VREFP VREFN VCMI otap otan OUTP OUTN PH1S PH1SB PH1E PH2E REFP REFPB REFN REFNB
+xsc INP INN VREFP VREFN VCMI otap otan OUTP OUTN PH1S PH1SB PH1E PH2E1 REFP REFPB REFN REFNB
 + CALD CALB EQD EQB RSTS RST1 RST1B VDD VSS sc_int1
 
 * OTA

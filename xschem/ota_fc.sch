@@ -77,18 +77,18 @@ C {lab_pin.sym} 700 240 0 0 {name=l34 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 740 270 0 0 {name=l35 sig_type=std_logic lab=INJN}
 C {lab_pin.sym} 740 240 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {IF 1, 20 nMOS cascode units, L traded between gm/gds and the folding pole} 680 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=MsP model=sg13_lv_nmos spiceprefix=X w=70u l=16u ng=28 m="1 as=14.05p ad=13.3p ps=86.24u pd=80.64u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=MsP model=sg13_lv_nmos spiceprefix=X w=77.5u l=16u ng=31 m="1 as=15.1p ad=15.1p ps=92.08u pd=92.08u"}
 C {lab_pin.sym} 1100 210 0 0 {name=l37 sig_type=std_logic lab=INJP}
 C {lab_pin.sym} 1060 240 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1100 270 0 0 {name=l39 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 1100 240 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {IF 1, 28 nMOS units, long for ro and flicker; one carries the DAC's common-mode current} 1040 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MsN model=sg13_lv_nmos spiceprefix=X w=70u l=16u ng=28 m="1 as=14.05p ad=13.3p ps=86.24u pd=80.64u"}
+T {IF 1, 31 nMOS units, long for ro and flicker; the count puts CMC at VBN at tt} 1040 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MsN model=sg13_lv_nmos spiceprefix=X w=77.5u l=16u ng=31 m="1 as=15.1p ad=15.1p ps=92.08u pd=92.08u"}
 C {lab_pin.sym} 1460 210 0 0 {name=l41 sig_type=std_logic lab=INJN}
 C {lab_pin.sym} 1420 240 0 0 {name=l42 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1460 270 0 0 {name=l43 sig_type=std_logic lab=degn}
 C {lab_pin.sym} 1460 240 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {IF 1, 28 nMOS units, long for ro and flicker; one carries the DAC's common-mode current} 1400 280 0 0 0.2 0.2 {}
+T {IF 1, 31 nMOS units, long for ro and flicker; the count puts CMC at VBN at tt} 1400 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MtP model=sg13_lv_nmos spiceprefix=X w=40u l=16u ng=16 m="1 as=8.35p ad=7.6p ps=51.68u pd=46.08u"}
 C {lab_pin.sym} 1820 210 0 0 {name=l45 sig_type=std_logic lab=INJP}
 C {lab_pin.sym} 1780 240 0 0 {name=l46 sig_type=std_logic lab=CMC}
@@ -109,22 +109,22 @@ C {sg13g2_pr/rppd.sym} 720 480 0 0 {name=RdN model=rppd spiceprefix=X w=1u l=50.
 C {lab_pin.sym} 720 450 0 0 {name=l55 sig_type=std_logic lab=degn}
 C {lab_pin.sym} 720 510 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {13 kOhm, matched to XRdP} 680 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 480 0 0 {name=CcP model=cap_cmim spiceprefix=X w=14.14u l=14.14u}
+C {sg13g2_pr/cap_cmim.sym} 1080 480 0 0 {name=CcP model=cap_cmim spiceprefix=X w=25.82u l=25.82u}
 C {lab_pin.sym} 1080 450 0 0 {name=l57 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1080 510 0 0 {name=l58 sig_type=std_logic lab=OUTP}
-T {300 fF sense capacitor} 1040 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 480 0 0 {name=CcN model=cap_cmim spiceprefix=X w=14.14u l=14.14u}
+T {1 pF sense capacitor, a third of the 7.7 pF of sink gates on CMC} 1040 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 480 0 0 {name=CcN model=cap_cmim spiceprefix=X w=25.82u l=25.82u}
 C {lab_pin.sym} 1440 450 0 0 {name=l59 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1440 510 0 0 {name=l60 sig_type=std_logic lab=OUTN}
-T {300 fF sense capacitor} 1400 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 480 0 0 {name=CsP model=cap_cmim spiceprefix=X w=11.55u l=11.55u}
+T {1 pF sense capacitor} 1400 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 480 0 0 {name=CsP model=cap_cmim spiceprefix=X w=20u l=20u}
 C {lab_pin.sym} 1800 450 0 0 {name=l61 sig_type=std_logic lab=cstp}
 C {lab_pin.sym} 1800 510 0 0 {name=l62 sig_type=std_logic lab=csbp}
-T {200 fF refresh capacitor} 1760 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CsN model=cap_cmim spiceprefix=X w=11.55u l=11.55u}
+T {600 fF refresh capacitor, 0.375 of the error a clock} 1760 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CsN model=cap_cmim spiceprefix=X w=20u l=20u}
 C {lab_pin.sym} 0 690 0 0 {name=l63 sig_type=std_logic lab=cstn}
 C {lab_pin.sym} 0 750 0 0 {name=l64 sig_type=std_logic lab=csbn}
-T {200 fF refresh capacitor} -40 760 0 0 0.2 0.2 {}
+T {600 fF refresh capacitor} -40 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 720 0 0 {name=S1nP model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {lab_pin.sym} 380 690 0 0 {name=l65 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 340 720 0 0 {name=l66 sig_type=std_logic lab=PH1}

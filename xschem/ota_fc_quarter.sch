@@ -75,18 +75,18 @@ C {lab_pin.sym} 700 240 0 0 {name=l34 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 740 270 0 0 {name=l35 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 740 240 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {IF 1, 5 nMOS cascode units} 680 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=MsP model=sg13_lv_nmos spiceprefix=X w=20u l=16u ng=8 m="1 as=4.55p ad=3.8p ps=28.64u pd=23.04u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=MsP model=sg13_lv_nmos spiceprefix=X w=20.48u l=16u ng=8 m="1 as=4.659p ad=3.891p ps=29.24u pd=23.52u"}
 C {lab_pin.sym} 1100 210 0 0 {name=l37 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1060 240 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1100 270 0 0 {name=l39 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 1100 240 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {IF 1, 8 nMOS units (1 uA)} 1040 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MsN model=sg13_lv_nmos spiceprefix=X w=20u l=16u ng=8 m="1 as=4.55p ad=3.8p ps=28.64u pd=23.04u"}
+T {IF 1, 8 nMOS units (1 uA), 2.4 % wide so that CMC sits at VBN} 1040 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MsN model=sg13_lv_nmos spiceprefix=X w=20.48u l=16u ng=8 m="1 as=4.659p ad=3.891p ps=29.24u pd=23.52u"}
 C {lab_pin.sym} 1460 210 0 0 {name=l41 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1420 240 0 0 {name=l42 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1460 270 0 0 {name=l43 sig_type=std_logic lab=degn}
 C {lab_pin.sym} 1460 240 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {IF 1, 8 nMOS units (1 uA)} 1400 280 0 0 0.2 0.2 {}
+T {IF 1, 8 nMOS units (1 uA), 2.4 % wide so that CMC sits at VBN} 1400 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MtP model=sg13_lv_nmos spiceprefix=X w=5u l=16u ng=2 m="1 as=1.7p ad=0.95p ps=11.36u pd=5.76u"}
 C {lab_pin.sym} 1820 210 0 0 {name=l45 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1780 240 0 0 {name=l46 sig_type=std_logic lab=CMC}

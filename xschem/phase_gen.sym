@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 450 100 450 {}
-L 4 -100 -10 -100 450 {}
-L 4 100 -10 100 450 {}
-T {@symname} -60 455 0 0 0.3 0.3 {}
+L 4 -100 390 100 390 {}
+L 4 -100 -10 -100 390 {}
+L 4 100 -10 100 390 {}
+T {@symname} -60 395 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=CLK dir=in}
 L 7 -120 10 -100 10 {}
@@ -49,57 +49,63 @@ T {PH1E} 50 84 0 0 0.2 0.2 {}
 B 5 117.5 107.5 122.5 112.5 {name=PH2E dir=out}
 L 7 120 110 100 110 {}
 T {PH2E} 50 104 0 0 0.2 0.2 {}
-B 5 117.5 127.5 122.5 132.5 {name=PH1S dir=out}
+B 5 117.5 127.5 122.5 132.5 {name=PH2E1 dir=out}
 L 7 120 130 100 130 {}
-T {PH1S} 50 124 0 0 0.2 0.2 {}
-B 5 117.5 147.5 122.5 152.5 {name=PH1SB dir=out}
+T {PH2E1} 50 124 0 0 0.2 0.2 {}
+B 5 117.5 147.5 122.5 152.5 {name=PH1S dir=out}
 L 7 120 150 100 150 {}
-T {PH1SB} 50 144 0 0 0.2 0.2 {}
-B 5 117.5 167.5 122.5 172.5 {name=REFP dir=out}
+T {PH1S} 50 144 0 0 0.2 0.2 {}
+B 5 117.5 167.5 122.5 172.5 {name=PH1SB dir=out}
 L 7 120 170 100 170 {}
-T {REFP} 50 164 0 0 0.2 0.2 {}
-B 5 117.5 187.5 122.5 192.5 {name=REFPB dir=out}
+T {PH1SB} 50 164 0 0 0.2 0.2 {}
+B 5 117.5 187.5 122.5 192.5 {name=REFP dir=out}
 L 7 120 190 100 190 {}
-T {REFPB} 50 184 0 0 0.2 0.2 {}
-B 5 117.5 207.5 122.5 212.5 {name=REFN dir=out}
+T {REFP} 50 184 0 0 0.2 0.2 {}
+B 5 117.5 207.5 122.5 212.5 {name=REFPB dir=out}
 L 7 120 210 100 210 {}
-T {REFN} 50 204 0 0 0.2 0.2 {}
-B 5 117.5 227.5 122.5 232.5 {name=REFNB dir=out}
+T {REFPB} 50 204 0 0 0.2 0.2 {}
+B 5 117.5 227.5 122.5 232.5 {name=REFN dir=out}
 L 7 120 230 100 230 {}
-T {REFNB} 50 224 0 0 0.2 0.2 {}
-B 5 117.5 247.5 122.5 252.5 {name=CKC dir=out}
+T {REFN} 50 224 0 0 0.2 0.2 {}
+B 5 117.5 247.5 122.5 252.5 {name=REFNB dir=out}
 L 7 120 250 100 250 {}
-T {CKC} 50 244 0 0 0.2 0.2 {}
-B 5 117.5 267.5 122.5 272.5 {name=CLKN dir=out}
+T {REFNB} 50 244 0 0 0.2 0.2 {}
+B 5 117.5 267.5 122.5 272.5 {name=CKC dir=out}
 L 7 120 270 100 270 {}
-T {CLKN} 50 264 0 0 0.2 0.2 {}
-B 5 117.5 287.5 122.5 292.5 {name=CALD dir=out}
+T {CKC} 50 264 0 0 0.2 0.2 {}
+B 5 117.5 287.5 122.5 292.5 {name=CLKN dir=out}
 L 7 120 290 100 290 {}
-T {CALD} 50 284 0 0 0.2 0.2 {}
-B 5 117.5 307.5 122.5 312.5 {name=CALB dir=out}
+T {CLKN} 50 284 0 0 0.2 0.2 {}
+B 5 117.5 307.5 122.5 312.5 {name=CALD dir=out}
 L 7 120 310 100 310 {}
-T {CALB} 50 304 0 0 0.2 0.2 {}
-B 5 117.5 327.5 122.5 332.5 {name=EQD dir=out}
+T {CALD} 50 304 0 0 0.2 0.2 {}
+B 5 117.5 327.5 122.5 332.5 {name=CALB dir=out}
 L 7 120 330 100 330 {}
-T {EQD} 50 324 0 0 0.2 0.2 {}
-B 5 117.5 347.5 122.5 352.5 {name=EQB dir=out}
+T {CALB} 50 324 0 0 0.2 0.2 {}
+B 5 117.5 347.5 122.5 352.5 {name=EQD dir=out}
 L 7 120 350 100 350 {}
-T {EQB} 50 344 0 0 0.2 0.2 {}
-B 5 117.5 367.5 122.5 372.5 {name=RSTS dir=out}
+T {EQD} 50 344 0 0 0.2 0.2 {}
+B 5 117.5 367.5 122.5 372.5 {name=EQB dir=out}
 L 7 120 370 100 370 {}
-T {RSTS} 50 364 0 0 0.2 0.2 {}
-B 5 117.5 387.5 122.5 392.5 {name=RSTSB dir=out}
-L 7 120 390 100 390 {}
-T {RSTSB} 50 384 0 0 0.2 0.2 {}
-B 5 117.5 407.5 122.5 412.5 {name=RST1 dir=out}
-L 7 120 410 100 410 {}
-T {RST1} 50 404 0 0 0.2 0.2 {}
-B 5 117.5 427.5 122.5 432.5 {name=RST1B dir=out}
-L 7 120 430 100 430 {}
-T {RST1B} 50 424 0 0 0.2 0.2 {}
-B 5 -122.5 127.5 -117.5 132.5 {name=VDD dir=inout}
+T {EQB} 50 364 0 0 0.2 0.2 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=RSTS dir=inout}
 L 7 -120 130 -100 130 {}
-T {VDD} -95 124 0 0 0.2 0.2 {}
-B 5 -122.5 147.5 -117.5 152.5 {name=VSS dir=inout}
+T {RSTS} -95 124 0 0 0.2 0.2 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=RST1 dir=inout}
 L 7 -120 150 -100 150 {}
-T {VSS} -95 144 0 0 0.2 0.2 {}
+T {RST1} -95 144 0 0 0.2 0.2 {}
+B 5 -122.5 167.5 -117.5 172.5 {name=RST1B dir=inout}
+L 7 -120 170 -100 170 {}
+T {RST1B} -95 164 0 0 0.2 0.2 {}
+B 5 -122.5 187.5 -117.5 192.5 {name=RST2 dir=inout}
+L 7 -120 190 -100 190 {}
+T {RST2} -95 184 0 0 0.2 0.2 {}
+B 5 -122.5 207.5 -117.5 212.5 {name=RST2B dir=inout}
+L 7 -120 210 -100 210 {}
+T {RST2B} -95 204 0 0 0.2 0.2 {}
+B 5 -122.5 227.5 -117.5 232.5 {name=VDD dir=inout}
+L 7 -120 230 -100 230 {}
+T {VDD} -95 224 0 0 0.2 0.2 {}
+B 5 -122.5 247.5 -117.5 252.5 {name=VSS dir=inout}
+L 7 -120 250 -100 250 {}
+T {VSS} -95 244 0 0 0.2 0.2 {}

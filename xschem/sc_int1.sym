@@ -49,9 +49,9 @@ T {PH1SB} -95 204 0 0 0.2 0.2 {}
 B 5 -122.5 227.5 -117.5 232.5 {name=PH1E dir=in}
 L 7 -120 230 -100 230 {}
 T {PH1E} -95 224 0 0 0.2 0.2 {}
-B 5 -122.5 247.5 -117.5 252.5 {name=PH2E dir=in}
+B 5 -122.5 247.5 -117.5 252.5 {name=PH2E1 dir=in}
 L 7 -120 250 -100 250 {}
-T {PH2E} -95 244 0 0 0.2 0.2 {}
+T {PH2E1} -95 244 0 0 0.2 0.2 {}
 B 5 -122.5 267.5 -117.5 272.5 {name=REFP dir=in}
 L 7 -120 270 -100 270 {}
 T {REFP} -95 264 0 0 0.2 0.2 {}

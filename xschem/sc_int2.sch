@@ -27,8 +27,8 @@ C {ipin.sym} -300 360 0 0 {name=p19 lab=REFP}
 C {ipin.sym} -300 380 0 0 {name=p20 lab=REFPB}
 C {ipin.sym} -300 400 0 0 {name=p21 lab=REFN}
 C {ipin.sym} -300 420 0 0 {name=p22 lab=REFNB}
-C {ipin.sym} -300 440 0 0 {name=p23 lab=RSTS}
-C {ipin.sym} -300 460 0 0 {name=p24 lab=RSTSB}
+C {ipin.sym} -300 440 0 0 {name=p23 lab=RST2}
+C {ipin.sym} -300 460 0 0 {name=p24 lab=RST2B}
 C {iopin.sym} -300 480 0 0 {name=p25 lab=VDD}
 C {iopin.sym} -300 500 0 0 {name=p26 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mxp_n model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m="1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ap}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PH1S}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {switch, IC 8 at mid-rail, 0.5 pF settles in under 50 ns} -40 40 0 0 0.2 0.2 {}
+T {switch, IC 8 at mid-rail, 1 pF settles in under 100 ns} -40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=Mxp_p model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m="1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {lab_pin.sym} 380 30 0 0 {name=l5 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=PH1SB}
@@ -159,189 +159,205 @@ C {sg13g2_pr/cap_cmim.sym} 1080 720 0 0 {name=Cap2 model=cap_cmim spiceprefix=X 
 C {lab_pin.sym} 1080 690 0 0 {name=l83 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 1080 750 0 0 {name=l84 sig_type=std_logic lab=ap}
 T {Cs2a unit} 1040 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 720 0 0 {name=Can1 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 1440 690 0 0 {name=l85 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1440 750 0 0 {name=l86 sig_type=std_logic lab=an}
+C {sg13g2_pr/cap_cmim.sym} 1440 720 0 0 {name=Cap3 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1440 690 0 0 {name=l85 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1440 750 0 0 {name=l86 sig_type=std_logic lab=ap}
 T {Cs2a unit} 1400 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 720 0 0 {name=Can2 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 1800 690 0 0 {name=l87 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1800 750 0 0 {name=l88 sig_type=std_logic lab=an}
+C {sg13g2_pr/cap_cmim.sym} 1800 720 0 0 {name=Cap4 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1800 690 0 0 {name=l87 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1800 750 0 0 {name=l88 sig_type=std_logic lab=ap}
 T {Cs2a unit} 1760 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=Cbp model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 0 930 0 0 {name=l89 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 0 990 0 0 {name=l90 sig_type=std_logic lab=bp}
-T {Cs2b unit} -40 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 960 0 0 {name=Cbn model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=Can1 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 0 930 0 0 {name=l89 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 0 990 0 0 {name=l90 sig_type=std_logic lab=an}
+T {Cs2a unit} -40 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 960 0 0 {name=Can2 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
 C {lab_pin.sym} 360 930 0 0 {name=l91 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 360 990 0 0 {name=l92 sig_type=std_logic lab=bn}
-T {Cs2b unit} 320 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 960 0 0 {name=Mcmp model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {lab_pin.sym} 740 930 0 0 {name=l93 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 700 960 0 0 {name=l94 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 740 990 0 0 {name=l95 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 740 960 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {switch at 0.3 V, IC 60 on} 680 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 960 0 0 {name=Mcmn model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {lab_pin.sym} 1100 930 0 0 {name=l97 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1060 960 0 0 {name=l98 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 1100 990 0 0 {name=l99 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 1100 960 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {switch at 0.3 V} 1040 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 960 0 0 {name=Msump model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {lab_pin.sym} 1460 930 0 0 {name=l101 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 1420 960 0 0 {name=l102 sig_type=std_logic lab=PH2E}
-C {lab_pin.sym} 1460 990 0 0 {name=l103 sig_type=std_logic lab=OTAN}
-C {lab_pin.sym} 1460 960 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {switch at 0.3 V, to the summing node} 1400 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 960 0 0 {name=Msumn model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {lab_pin.sym} 1820 930 0 0 {name=l105 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1780 960 0 0 {name=l106 sig_type=std_logic lab=PH2E}
-C {lab_pin.sym} 1820 990 0 0 {name=l107 sig_type=std_logic lab=OTAP}
-C {lab_pin.sym} 1820 960 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {switch at 0.3 V} 1760 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Cip1 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 0 1170 0 0 {name=l109 sig_type=std_logic lab=OTAN}
-C {lab_pin.sym} 0 1230 0 0 {name=l110 sig_type=std_logic lab=OUTP}
-T {Ci2 unit, 0.25 pF} -40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 1200 0 0 {name=Cip2 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 360 1170 0 0 {name=l111 sig_type=std_logic lab=OTAN}
-C {lab_pin.sym} 360 1230 0 0 {name=l112 sig_type=std_logic lab=OUTP}
-T {Ci2 unit} 320 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=Cip3 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 720 1170 0 0 {name=l113 sig_type=std_logic lab=OTAN}
-C {lab_pin.sym} 720 1230 0 0 {name=l114 sig_type=std_logic lab=OUTP}
-T {Ci2 unit} 680 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 1200 0 0 {name=Cip4 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 1080 1170 0 0 {name=l115 sig_type=std_logic lab=OTAN}
-C {lab_pin.sym} 1080 1230 0 0 {name=l116 sig_type=std_logic lab=OUTP}
-T {Ci2 unit} 1040 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 1200 0 0 {name=Cin1 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 1440 1170 0 0 {name=l117 sig_type=std_logic lab=OTAP}
-C {lab_pin.sym} 1440 1230 0 0 {name=l118 sig_type=std_logic lab=OUTN}
-T {Ci2 unit} 1400 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=Cin2 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 1800 1170 0 0 {name=l119 sig_type=std_logic lab=OTAP}
-C {lab_pin.sym} 1800 1230 0 0 {name=l120 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 360 990 0 0 {name=l92 sig_type=std_logic lab=an}
+T {Cs2a unit} 320 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 960 0 0 {name=Can3 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 720 930 0 0 {name=l93 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 720 990 0 0 {name=l94 sig_type=std_logic lab=an}
+T {Cs2a unit} 680 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 960 0 0 {name=Can4 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1080 930 0 0 {name=l95 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1080 990 0 0 {name=l96 sig_type=std_logic lab=an}
+T {Cs2a unit} 1040 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 960 0 0 {name=Cbp model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1440 930 0 0 {name=l97 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1440 990 0 0 {name=l98 sig_type=std_logic lab=bp}
+T {Cs2b unit} 1400 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 960 0 0 {name=Cbn model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1800 930 0 0 {name=l99 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1800 990 0 0 {name=l100 sig_type=std_logic lab=bn}
+T {Cs2b unit} 1760 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Mcmp model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {lab_pin.sym} 20 1170 0 0 {name=l101 sig_type=std_logic lab=rp}
+C {lab_pin.sym} -20 1200 0 0 {name=l102 sig_type=std_logic lab=PH1E}
+C {lab_pin.sym} 20 1230 0 0 {name=l103 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 20 1200 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {switch at 0.3 V, IC 60 on} -40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1200 0 0 {name=Mcmn model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {lab_pin.sym} 380 1170 0 0 {name=l105 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 340 1200 0 0 {name=l106 sig_type=std_logic lab=PH1E}
+C {lab_pin.sym} 380 1230 0 0 {name=l107 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 380 1200 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {switch at 0.3 V} 320 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=Msump model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {lab_pin.sym} 740 1170 0 0 {name=l109 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 700 1200 0 0 {name=l110 sig_type=std_logic lab=PH2E}
+C {lab_pin.sym} 740 1230 0 0 {name=l111 sig_type=std_logic lab=OTAN}
+C {lab_pin.sym} 740 1200 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {switch at 0.3 V, to the summing node} 680 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1200 0 0 {name=Msumn model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {lab_pin.sym} 1100 1170 0 0 {name=l113 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1060 1200 0 0 {name=l114 sig_type=std_logic lab=PH2E}
+C {lab_pin.sym} 1100 1230 0 0 {name=l115 sig_type=std_logic lab=OTAP}
+C {lab_pin.sym} 1100 1200 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {switch at 0.3 V} 1040 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 1200 0 0 {name=Cip1 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1440 1170 0 0 {name=l117 sig_type=std_logic lab=OTAN}
+C {lab_pin.sym} 1440 1230 0 0 {name=l118 sig_type=std_logic lab=OUTP}
+T {Ci2 unit, 0.25 pF} 1400 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=Cip2 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1800 1170 0 0 {name=l119 sig_type=std_logic lab=OTAN}
+C {lab_pin.sym} 1800 1230 0 0 {name=l120 sig_type=std_logic lab=OUTP}
 T {Ci2 unit} 1760 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=Cin3 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 0 1410 0 0 {name=l121 sig_type=std_logic lab=OTAP}
-C {lab_pin.sym} 0 1470 0 0 {name=l122 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=Cip3 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 0 1410 0 0 {name=l121 sig_type=std_logic lab=OTAN}
+C {lab_pin.sym} 0 1470 0 0 {name=l122 sig_type=std_logic lab=OUTP}
 T {Ci2 unit} -40 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 1440 0 0 {name=Cin4 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
-C {lab_pin.sym} 360 1410 0 0 {name=l123 sig_type=std_logic lab=OTAP}
-C {lab_pin.sym} 360 1470 0 0 {name=l124 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 360 1440 0 0 {name=Cip4 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 360 1410 0 0 {name=l123 sig_type=std_logic lab=OTAN}
+C {lab_pin.sym} 360 1470 0 0 {name=l124 sig_type=std_logic lab=OUTP}
 T {Ci2 unit} 320 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=Mrstp model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {lab_pin.sym} 740 1410 0 0 {name=l125 sig_type=std_logic lab=OTAN}
-C {lab_pin.sym} 700 1440 0 0 {name=l126 sig_type=std_logic lab=RSTS}
-C {lab_pin.sym} 740 1470 0 0 {name=l127 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 740 1440 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {summing node clamp} 680 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1440 0 0 {name=Mrstn model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {lab_pin.sym} 1100 1410 0 0 {name=l129 sig_type=std_logic lab=OTAP}
-C {lab_pin.sym} 1060 1440 0 0 {name=l130 sig_type=std_logic lab=RSTS}
-C {lab_pin.sym} 1100 1470 0 0 {name=l131 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 1100 1440 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {summing node clamp} 1040 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1440 0 0 {name=Mrq_n model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m="1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1460 1410 0 0 {name=l133 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1420 1440 0 0 {name=l134 sig_type=std_logic lab=RSTS}
-C {lab_pin.sym} 1460 1470 0 0 {name=l135 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1460 1440 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {output short, the OTA's CMFB holds VCMO} 1400 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1440 0 0 {name=Mrq_p model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m="1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {lab_pin.sym} 1820 1470 0 0 {name=l137 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1780 1440 0 0 {name=l138 sig_type=std_logic lab=RSTSB}
-C {lab_pin.sym} 1820 1410 0 0 {name=l139 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1820 1440 0 0 {name=l140 sig_type=std_logic lab=VDD}
-T {output short} 1760 1480 0 0 0.2 0.2 {}
-C {capa.sym} 0 1880 0 0 {name=Cw1 value=5f m=1}
-C {lab_pin.sym} 0 1850 0 0 {name=l141 sig_type=std_logic lab=OTAN}
-C {lab_pin.sym} 0 1910 0 0 {name=l142 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 1880 0 0 {name=Cw2 value=5f m=1}
-C {lab_pin.sym} 120 1850 0 0 {name=l143 sig_type=std_logic lab=OTAP}
-C {lab_pin.sym} 120 1910 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 1880 0 0 {name=Cw3 value=5f m=1}
-C {lab_pin.sym} 240 1850 0 0 {name=l145 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 240 1910 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1880 0 0 {name=Cw4 value=5f m=1}
-C {lab_pin.sym} 360 1850 0 0 {name=l147 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 360 1910 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 1880 0 0 {name=Cw5 value=5f m=1}
-C {lab_pin.sym} 480 1850 0 0 {name=l149 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 480 1910 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 1880 0 0 {name=Cw6 value=5f m=1}
-C {lab_pin.sym} 600 1850 0 0 {name=l151 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 600 1910 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 1880 0 0 {name=Cw7 value=5f m=1}
-C {lab_pin.sym} 720 1850 0 0 {name=l153 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 720 1910 0 0 {name=l154 sig_type=std_logic lab=VSS}
-C {capa.sym} 840 1880 0 0 {name=Cw8 value=5f m=1}
-C {lab_pin.sym} 840 1850 0 0 {name=l155 sig_type=std_logic lab=PH1S}
-C {lab_pin.sym} 840 1910 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 1880 0 0 {name=Cw9 value=5f m=1}
-C {lab_pin.sym} 960 1850 0 0 {name=l157 sig_type=std_logic lab=PH1SB}
-C {lab_pin.sym} 960 1910 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {capa.sym} 1080 1880 0 0 {name=Cw10 value=5f m=1}
-C {lab_pin.sym} 1080 1850 0 0 {name=l159 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 1080 1910 0 0 {name=l160 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 1880 0 0 {name=Cw11 value=5f m=1}
-C {lab_pin.sym} 1200 1850 0 0 {name=l161 sig_type=std_logic lab=PH2B}
-C {lab_pin.sym} 1200 1910 0 0 {name=l162 sig_type=std_logic lab=VSS}
-C {capa.sym} 1320 1880 0 0 {name=Cw12 value=5f m=1}
-C {lab_pin.sym} 1320 1850 0 0 {name=l163 sig_type=std_logic lab=PH2E}
-C {lab_pin.sym} 1320 1910 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 2000 0 0 {name=Cw13 value=5f m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l165 sig_type=std_logic lab=REFN}
-C {lab_pin.sym} 0 2030 0 0 {name=l166 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 2000 0 0 {name=Cw14 value=5f m=1}
-C {lab_pin.sym} 120 1970 0 0 {name=l167 sig_type=std_logic lab=REFNB}
-C {lab_pin.sym} 120 2030 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 2000 0 0 {name=Cw15 value=5f m=1}
-C {lab_pin.sym} 240 1970 0 0 {name=l169 sig_type=std_logic lab=REFP}
-C {lab_pin.sym} 240 2030 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2000 0 0 {name=Cw16 value=5f m=1}
-C {lab_pin.sym} 360 1970 0 0 {name=l171 sig_type=std_logic lab=REFPB}
-C {lab_pin.sym} 360 2030 0 0 {name=l172 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 2000 0 0 {name=Cw17 value=5f m=1}
-C {lab_pin.sym} 480 1970 0 0 {name=l173 sig_type=std_logic lab=RSTS}
-C {lab_pin.sym} 480 2030 0 0 {name=l174 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 2000 0 0 {name=Cw18 value=5f m=1}
-C {lab_pin.sym} 600 1970 0 0 {name=l175 sig_type=std_logic lab=RSTSB}
-C {lab_pin.sym} 600 2030 0 0 {name=l176 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 2000 0 0 {name=Cw19 value=5f m=1}
-C {lab_pin.sym} 720 1970 0 0 {name=l177 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 720 2030 0 0 {name=l178 sig_type=std_logic lab=VSS}
-C {capa.sym} 840 2000 0 0 {name=Cw20 value=5f m=1}
-C {lab_pin.sym} 840 1970 0 0 {name=l179 sig_type=std_logic lab=VCMO}
-C {lab_pin.sym} 840 2030 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 2000 0 0 {name=Cw21 value=5f m=1}
-C {lab_pin.sym} 960 1970 0 0 {name=l181 sig_type=std_logic lab=VREFN}
-C {lab_pin.sym} 960 2030 0 0 {name=l182 sig_type=std_logic lab=VSS}
-C {capa.sym} 1080 2000 0 0 {name=Cw22 value=5f m=1}
-C {lab_pin.sym} 1080 1970 0 0 {name=l183 sig_type=std_logic lab=VREFP}
-C {lab_pin.sym} 1080 2030 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 2000 0 0 {name=Cw23 value=5f m=1}
-C {lab_pin.sym} 1200 1970 0 0 {name=l185 sig_type=std_logic lab=X1N}
-C {lab_pin.sym} 1200 2030 0 0 {name=l186 sig_type=std_logic lab=VSS}
-C {capa.sym} 1320 2000 0 0 {name=Cw24 value=5f m=1}
-C {lab_pin.sym} 1320 1970 0 0 {name=l187 sig_type=std_logic lab=X1P}
-C {lab_pin.sym} 1320 2030 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 2120 0 0 {name=Cw25 value=2f m=1}
-C {lab_pin.sym} 0 2090 0 0 {name=l189 sig_type=std_logic lab=an}
-C {lab_pin.sym} 0 2150 0 0 {name=l190 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 2120 0 0 {name=Cw26 value=2f m=1}
-C {lab_pin.sym} 120 2090 0 0 {name=l191 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 120 2150 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 2120 0 0 {name=Cw27 value=2f m=1}
-C {lab_pin.sym} 240 2090 0 0 {name=l193 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 240 2150 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2120 0 0 {name=Cw28 value=2f m=1}
-C {lab_pin.sym} 360 2090 0 0 {name=l195 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 360 2150 0 0 {name=l196 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 2120 0 0 {name=Cw29 value=2f m=1}
-C {lab_pin.sym} 480 2090 0 0 {name=l197 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 480 2150 0 0 {name=l198 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 2120 0 0 {name=Cw30 value=2f m=1}
-C {lab_pin.sym} 600 2090 0 0 {name=l199 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 600 2150 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 720 1440 0 0 {name=Cin1 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 720 1410 0 0 {name=l125 sig_type=std_logic lab=OTAP}
+C {lab_pin.sym} 720 1470 0 0 {name=l126 sig_type=std_logic lab=OUTN}
+T {Ci2 unit} 680 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 1440 0 0 {name=Cin2 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1080 1410 0 0 {name=l127 sig_type=std_logic lab=OTAP}
+C {lab_pin.sym} 1080 1470 0 0 {name=l128 sig_type=std_logic lab=OUTN}
+T {Ci2 unit} 1040 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 1440 0 0 {name=Cin3 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1440 1410 0 0 {name=l129 sig_type=std_logic lab=OTAP}
+C {lab_pin.sym} 1440 1470 0 0 {name=l130 sig_type=std_logic lab=OUTN}
+T {Ci2 unit} 1400 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1440 0 0 {name=Cin4 model=cap_cmim spiceprefix=X w=12.9u l=12.9u}
+C {lab_pin.sym} 1800 1410 0 0 {name=l131 sig_type=std_logic lab=OTAP}
+C {lab_pin.sym} 1800 1470 0 0 {name=l132 sig_type=std_logic lab=OUTN}
+T {Ci2 unit} 1760 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=Mrstp model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {lab_pin.sym} 20 1650 0 0 {name=l133 sig_type=std_logic lab=OTAN}
+C {lab_pin.sym} -20 1680 0 0 {name=l134 sig_type=std_logic lab=RST2}
+C {lab_pin.sym} 20 1710 0 0 {name=l135 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 20 1680 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {summing node clamp} -40 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1680 0 0 {name=Mrstn model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m="1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {lab_pin.sym} 380 1650 0 0 {name=l137 sig_type=std_logic lab=OTAP}
+C {lab_pin.sym} 340 1680 0 0 {name=l138 sig_type=std_logic lab=RST2}
+C {lab_pin.sym} 380 1710 0 0 {name=l139 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 380 1680 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {summing node clamp} 320 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=Mrq_n model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m="1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {lab_pin.sym} 740 1650 0 0 {name=l141 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 700 1680 0 0 {name=l142 sig_type=std_logic lab=RST2}
+C {lab_pin.sym} 740 1710 0 0 {name=l143 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 740 1680 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {output short, the OTA's CMFB holds VCMO} 680 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1680 0 0 {name=Mrq_p model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m="1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
+C {lab_pin.sym} 1100 1710 0 0 {name=l145 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1060 1680 0 0 {name=l146 sig_type=std_logic lab=RST2B}
+C {lab_pin.sym} 1100 1650 0 0 {name=l147 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1100 1680 0 0 {name=l148 sig_type=std_logic lab=VDD}
+T {output short} 1040 1720 0 0 0.2 0.2 {}
+C {capa.sym} 0 2120 0 0 {name=Cw1 value=5f m=1}
+C {lab_pin.sym} 0 2090 0 0 {name=l149 sig_type=std_logic lab=OTAN}
+C {lab_pin.sym} 0 2150 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {capa.sym} 120 2120 0 0 {name=Cw2 value=5f m=1}
+C {lab_pin.sym} 120 2090 0 0 {name=l151 sig_type=std_logic lab=OTAP}
+C {lab_pin.sym} 120 2150 0 0 {name=l152 sig_type=std_logic lab=VSS}
+C {capa.sym} 240 2120 0 0 {name=Cw3 value=5f m=1}
+C {lab_pin.sym} 240 2090 0 0 {name=l153 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 240 2150 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 2120 0 0 {name=Cw4 value=5f m=1}
+C {lab_pin.sym} 360 2090 0 0 {name=l155 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 360 2150 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 2120 0 0 {name=Cw5 value=5f m=1}
+C {lab_pin.sym} 480 2090 0 0 {name=l157 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 480 2150 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2120 0 0 {name=Cw6 value=5f m=1}
+C {lab_pin.sym} 600 2090 0 0 {name=l159 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 600 2150 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {capa.sym} 720 2120 0 0 {name=Cw7 value=5f m=1}
+C {lab_pin.sym} 720 2090 0 0 {name=l161 sig_type=std_logic lab=PH1E}
+C {lab_pin.sym} 720 2150 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {capa.sym} 840 2120 0 0 {name=Cw8 value=5f m=1}
+C {lab_pin.sym} 840 2090 0 0 {name=l163 sig_type=std_logic lab=PH1S}
+C {lab_pin.sym} 840 2150 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {capa.sym} 960 2120 0 0 {name=Cw9 value=5f m=1}
+C {lab_pin.sym} 960 2090 0 0 {name=l165 sig_type=std_logic lab=PH1SB}
+C {lab_pin.sym} 960 2150 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {capa.sym} 1080 2120 0 0 {name=Cw10 value=5f m=1}
+C {lab_pin.sym} 1080 2090 0 0 {name=l167 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1080 2150 0 0 {name=l168 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 2120 0 0 {name=Cw11 value=5f m=1}
+C {lab_pin.sym} 1200 2090 0 0 {name=l169 sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 1200 2150 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {capa.sym} 1320 2120 0 0 {name=Cw12 value=5f m=1}
+C {lab_pin.sym} 1320 2090 0 0 {name=l171 sig_type=std_logic lab=PH2E}
+C {lab_pin.sym} 1320 2150 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2240 0 0 {name=Cw13 value=5f m=1}
+C {lab_pin.sym} 0 2210 0 0 {name=l173 sig_type=std_logic lab=REFN}
+C {lab_pin.sym} 0 2270 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {capa.sym} 120 2240 0 0 {name=Cw14 value=5f m=1}
+C {lab_pin.sym} 120 2210 0 0 {name=l175 sig_type=std_logic lab=REFNB}
+C {lab_pin.sym} 120 2270 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {capa.sym} 240 2240 0 0 {name=Cw15 value=5f m=1}
+C {lab_pin.sym} 240 2210 0 0 {name=l177 sig_type=std_logic lab=REFP}
+C {lab_pin.sym} 240 2270 0 0 {name=l178 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 2240 0 0 {name=Cw16 value=5f m=1}
+C {lab_pin.sym} 360 2210 0 0 {name=l179 sig_type=std_logic lab=REFPB}
+C {lab_pin.sym} 360 2270 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 2240 0 0 {name=Cw17 value=5f m=1}
+C {lab_pin.sym} 480 2210 0 0 {name=l181 sig_type=std_logic lab=RST2}
+C {lab_pin.sym} 480 2270 0 0 {name=l182 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2240 0 0 {name=Cw18 value=5f m=1}
+C {lab_pin.sym} 600 2210 0 0 {name=l183 sig_type=std_logic lab=RST2B}
+C {lab_pin.sym} 600 2270 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {capa.sym} 720 2240 0 0 {name=Cw19 value=5f m=1}
+C {lab_pin.sym} 720 2210 0 0 {name=l185 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 720 2270 0 0 {name=l186 sig_type=std_logic lab=VSS}
+C {capa.sym} 840 2240 0 0 {name=Cw20 value=5f m=1}
+C {lab_pin.sym} 840 2210 0 0 {name=l187 sig_type=std_logic lab=VCMO}
+C {lab_pin.sym} 840 2270 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {capa.sym} 960 2240 0 0 {name=Cw21 value=5f m=1}
+C {lab_pin.sym} 960 2210 0 0 {name=l189 sig_type=std_logic lab=VREFN}
+C {lab_pin.sym} 960 2270 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {capa.sym} 1080 2240 0 0 {name=Cw22 value=5f m=1}
+C {lab_pin.sym} 1080 2210 0 0 {name=l191 sig_type=std_logic lab=VREFP}
+C {lab_pin.sym} 1080 2270 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 2240 0 0 {name=Cw23 value=5f m=1}
+C {lab_pin.sym} 1200 2210 0 0 {name=l193 sig_type=std_logic lab=X1N}
+C {lab_pin.sym} 1200 2270 0 0 {name=l194 sig_type=std_logic lab=VSS}
+C {capa.sym} 1320 2240 0 0 {name=Cw24 value=5f m=1}
+C {lab_pin.sym} 1320 2210 0 0 {name=l195 sig_type=std_logic lab=X1P}
+C {lab_pin.sym} 1320 2270 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2360 0 0 {name=Cw25 value=2f m=1}
+C {lab_pin.sym} 0 2330 0 0 {name=l197 sig_type=std_logic lab=an}
+C {lab_pin.sym} 0 2390 0 0 {name=l198 sig_type=std_logic lab=VSS}
+C {capa.sym} 120 2360 0 0 {name=Cw26 value=2f m=1}
+C {lab_pin.sym} 120 2330 0 0 {name=l199 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 120 2390 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {capa.sym} 240 2360 0 0 {name=Cw27 value=2f m=1}
+C {lab_pin.sym} 240 2330 0 0 {name=l201 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 240 2390 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 2360 0 0 {name=Cw28 value=2f m=1}
+C {lab_pin.sym} 360 2330 0 0 {name=l203 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 360 2390 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 2360 0 0 {name=Cw29 value=2f m=1}
+C {lab_pin.sym} 480 2330 0 0 {name=l205 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 480 2390 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2360 0 0 {name=Cw30 value=2f m=1}
+C {lab_pin.sym} 600 2330 0 0 {name=l207 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 600 2390 0 0 {name=l208 sig_type=std_logic lab=VSS}

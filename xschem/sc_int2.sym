@@ -79,12 +79,12 @@ T {REFN} -95 404 0 0 0.2 0.2 {}
 B 5 -122.5 427.5 -117.5 432.5 {name=REFNB dir=in}
 L 7 -120 430 -100 430 {}
 T {REFNB} -95 424 0 0 0.2 0.2 {}
-B 5 -122.5 447.5 -117.5 452.5 {name=RSTS dir=in}
+B 5 -122.5 447.5 -117.5 452.5 {name=RST2 dir=in}
 L 7 -120 450 -100 450 {}
-T {RSTS} -95 444 0 0 0.2 0.2 {}
-B 5 -122.5 467.5 -117.5 472.5 {name=RSTSB dir=in}
+T {RST2} -95 444 0 0 0.2 0.2 {}
+B 5 -122.5 467.5 -117.5 472.5 {name=RST2B dir=in}
 L 7 -120 470 -100 470 {}
-T {RSTSB} -95 464 0 0 0.2 0.2 {}
+T {RST2B} -95 464 0 0 0.2 0.2 {}
 B 5 -122.5 487.5 -117.5 492.5 {name=VDD dir=inout}
 L 7 -120 490 -100 490 {}
 T {VDD} -95 484 0 0 0.2 0.2 {}
