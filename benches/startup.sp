@@ -1,8 +1,10 @@
 * startup.sp  power-up with the clock running and the controller in reset
-.option klu method=gear chgtol=1e-16 trtol=1 reltol=2e-3 gmin=1e-11
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/brelta_core.spice
+.param clock_start=2u
+.include step_cap.inc
+.include ramp_cap.inc
 
 * ----------------------------------------------------------------------------
 * supplies ramp from zero
@@ -17,8 +19,11 @@ rrefp vrefp_src vrefp 100
 vrefn vrefn_src 0 pwl(0 0 1u 0 11u {vdd/2 - 0.3})
 rrefn vrefn_src vrefn 100
 vbias_top vdd_bias 0 pwl(0 0 1u 0 11u {vdd})
-ibias vdd_bias ibias 1u
-rbias_leak vdd_bias ibias 100meg
+* IBIAS comes from a kit pMOS mirror on the bias supply, because an ideal source would drive the pin far above
+* any supply while the bias is still off.
+ibias_ref bias_diode 0 pwl(0 0 1u 0 11u 1u)
+xmbias_d bias_diode bias_diode vdd_bias vdd_bias sg13_lv_pmos w=4u l=8u
+xmbias_o ibias bias_diode vdd_bias vdd_bias sg13_lv_pmos w=4u l=8u
 vinp inp_src 0 pwl(0 0 1u 0 11u {vdd/2})
 rinp inp_src inp 1k
 vinn inn_src 0 pwl(0 0 1u 0 11u {vdd/2})

@@ -17,6 +17,7 @@ STEPS = [(0.5, 200), (-0.7, 140), (0.7, 140)]  # input in FS, conversion clocks
 FIRST_WINDOW = (21, 200)  # conversion clocks of the first step
 LAST_CLOCKS = 118  # window at the end of each later step
 NAMES = ["clk", "rst_n", "bs", "cal_done"] + [f"code{bit}" for bit in range(9, -1, -1)]
+PROBES = ["x1p", "x1n", "sump", "sumn", "vcmo", "vcmi"]
 
 
 def run():
@@ -28,16 +29,17 @@ def run():
     step2 = start + STEPS[0][1] * bench.PERIOD
     step3 = step2 + STEPS[1][1] * bench.PERIOD
     stop = step3 + (STEPS[2][1] + 2) * bench.PERIOD
-    values = {"rst_release": bench.RELEASE, "stop_time": stop, "step_time2": step2, "step_time3": step3}
+    values = {"rst_release": bench.RELEASE, "stop_time": stop, "step_time2": step2, "step_time3": step3,
+              "clock_start": bench.CLOCK_START}
     values |= {f"input{index + 1}": level * FULL_SCALE for index, (level, _) in enumerate(STEPS)}
-    body = bench.stimulus(["supplies.sp", "track.sp"], values)
+    body = bench.stimulus(["supplies.sp", "step_cap.inc", "ramp_cap.inc", "track.sp"], values)
     link = corner["folder"] / "cal_ctrl.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
     os.symlink(bench.ROOT / "build/cosim/cal_ctrl.vvp", link)
     _, seconds = bench.simulate("track", bench.deck(f"tracking at {corner['corner']}", body, controller=False,
                                                     levels=bench.LEVELS[:3]))
-    record = measure.read_columns(corner["folder"] / "track.txt", NAMES)
+    record = measure.read_columns(corner["folder"] / "track.txt", NAMES + PROBES)
     time = record["time"]
 
     release = measure.first_crossing(time, record["rst_n"], vdd / 2)
@@ -61,6 +63,7 @@ def run():
         figures[f"error_{name}_pct"] = error
         figures[f"mean_{name}"] = measure.sinc3_mean(window)
     figures["plain_mean_first"] = measure.plain_mean(windows[0][0])
+    figures |= bench.common_modes(time, record, instants[[0, 20]], (1, 21))
     figures["seconds_per_clock"] = seconds / ((time[-1] - bench.CLOCK_START) / bench.PERIOD)
     return figures
 

@@ -43,6 +43,8 @@ cw_d d vss 10f
 .tran 100n {stop_time} 0 100n
 .control
 save v(clk) v(rst_n) v(bs) v(cal_done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xcore.x1p) v(xcore.x1n) v(xcore.xint1.xsc.sp) v(xcore.xint1.xsc.sn) v(xcore.vcmo) v(xcore.vcmi)
 run
 wrdata track.txt v(clk) v(rst_n) v(bs) v(cal_done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xcore.x1p) v(xcore.x1n) v(xcore.xint1.xsc.sp) v(xcore.xint1.xsc.sn) v(xcore.vcmo) v(xcore.vcmi)
 .endc

@@ -11,19 +11,22 @@ import numpy as np
 
 from brelta import bench, measure
 
-CONVERSION_CLOCKS = 20
+CONVERSION_CLOCKS = 21
 INPUT = 0.5 * 0.6  # +0.5 FS, differential volts
 NAMES = ["clk", "rst_n", "bs", "cal_done"] + [f"code{bit}" for bit in range(9, -1, -1)] + [
-    "vdd", "ivdd", "vrefp", "irefp", "vrefn", "irefn", "vibias"]
+    "vdd", "ivdd", "vrefp", "irefp", "vrefn", "irefn", "vbias", "ibias"]
+PROBES = ["x1p", "x1n", "sump", "sumn", "vcmo", "vcmi"]
+BIAS_REFERENCE = 1e-6  # the bench mirror's own diode current, which the chip does not draw
 
 
 def run():
     corner = bench.environment()
     vdd = corner["vdd"]
     stop = bench.RELEASE + (bench.TRIM_CLOCKS + CONVERSION_CLOCKS + 3) * bench.PERIOD
-    body = bench.stimulus(["supplies.sp", "whole.sp"], {"rst_release": bench.RELEASE, "stop_time": stop, "conv_input": INPUT})
+    values = {"rst_release": bench.RELEASE, "stop_time": stop, "conv_input": INPUT, "clock_start": bench.CLOCK_START}
+    body = bench.stimulus(["supplies.sp", "step_cap.inc", "ramp_cap.inc", "whole.sp"], values)
     _, seconds = bench.simulate("whole", bench.deck(f"whole modulator at {corner['corner']}", body))
-    record = measure.read_columns(corner["folder"] / "whole.txt", NAMES)
+    record = measure.read_columns(corner["folder"] / "whole.txt", NAMES + PROBES)
     time = record["time"]
 
     # trim time in controller clocks, which are the falling edges of CLK
@@ -37,18 +40,23 @@ def run():
 
     # power over the conversion clocks, every source
     rising = measure.crossings(time, record["clk"], vdd / 2)
-    converting = rising[rising > done + bench.PERIOD]
-    if len(converting) < CONVERSION_CLOCKS // 2:
-        raise measure.MeasureError(f"only {len(converting)} conversion clocks in the record")
+    clocks = rising[rising > done]
+    if len(clocks) < CONVERSION_CLOCKS + 1:
+        raise measure.MeasureError(f"only {len(clocks)} conversion clocks in the record")
+    converting = clocks[1:]
     start, end = converting[0], converting[-1]
-    sources = [(record["vdd"], record["ivdd"]), (record["vrefp"], record["irefp"]), (record["vrefn"], record["irefn"])]
+    # IBIAS counts as a source at VDD
+    bias_pin = record["ibias"] + BIAS_REFERENCE
+    sources = [(record["vdd"], record["ivdd"]), (record["vrefp"], record["irefp"]), (record["vrefn"], record["irefn"]),
+               (record["vbias"], bias_pin)]
     power = measure.average_power(time, sources, start, end)
-    window = (time >= start) & (time <= end)
-    power += 1e-6 * float(np.mean(record["vibias"][window]))
 
     # bitstream, read half a clock after it changes
     bits = measure.sample_bits(time, record["bs"], converting[1:], vdd / 2)
-    return {
+
+    # common modes of x1 and the summing nodes at conversion clocks 1 and 21
+    probes = bench.common_modes(time, record, clocks[[0, 20]], (1, 21))
+    return probes | {
         "cal_clocks": cal_clocks,
         "code_margin": min(code, 1023 - code),
         "final_code": code,

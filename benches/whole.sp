@@ -11,8 +11,10 @@ xdut inp inn vrefp vrefn ibias clk rst_n bs cal_done
 .tran 100n {stop_time} 0 100n
 .control
 save v(clk) v(rst_n) v(bs) v(cal_done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(vdd) i(vvdd) v(vrefp_src) i(vrefp) v(vrefn_src) i(vrefn) v(ibias)
++ v(vdd) i(vvdd) v(vrefp_src) i(vrefp) v(vrefn_src) i(vrefn) v(vdd_bias) i(vbias_top)
++ v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.xint1.xsc.sp) v(xdut.xcore.xint1.xsc.sn) v(xdut.xcore.vcmo) v(xdut.xcore.vcmi)
 run
 wrdata whole.txt v(clk) v(rst_n) v(bs) v(cal_done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(vdd) i(vvdd) v(vrefp_src) i(vrefp) v(vrefn_src) i(vrefn) v(ibias)
++ v(vdd) i(vvdd) v(vrefp_src) i(vrefp) v(vrefn_src) i(vrefn) v(vdd_bias) i(vbias_top)
++ v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.xint1.xsc.sp) v(xdut.xcore.xint1.xsc.sn) v(xdut.xcore.vcmo) v(xdut.xcore.vcmi)
 .endc

@@ -29,6 +29,18 @@ def test_bad_records_fail(name):
         measure.read_columns(CASES / name, ["vdd", "ivdd"])
 
 
+def test_a_repeated_instant_keeps_its_last_value():
+    columns = measure.read_columns(CASES / "repeated_instant.txt", ["vdd", "ivdd"])
+    assert list(columns["time"]) == [0.0, 1e-6, 2e-6]
+    assert columns["vdd"][1] == 1.1
+    assert columns["ivdd"][1] == -2e-6
+
+
+def test_time_going_back_fails():
+    with pytest.raises(measure.MeasureError, match="goes back"):
+        measure.read_columns(CASES / "time_back.txt", ["vdd", "ivdd"])
+
+
 def test_wrong_column_count_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_columns(CASES / "two_vectors.txt", ["vdd"])
@@ -52,6 +64,20 @@ def test_crossings_in_each_direction():
         measure.first_crossing(time, voltage, 2.0)
     with pytest.raises(measure.MeasureError):
         measure.crossings(time, voltage[:3], 0.6)
+
+
+def test_common_mode_error_at_each_instant():
+    time = np.array([0.0, 1.0, 2.0])
+    positive = np.array([0.7, 0.8, 0.9])
+    negative = np.array([0.5, 0.5, 0.3])
+    reference = np.full(3, 0.6)
+    errors = measure.common_mode_error(time, positive, negative, reference, [0.0, 1.0, 2.0])
+    assert list(errors) == pytest.approx([0.0, 0.05, 0.0])
+    assert measure.common_mode_error(time, negative, positive, reference, [1.0])[0] == pytest.approx(0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_error(time, positive, negative, reference, [2.5])
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_error(time, positive, negative, reference, [])
 
 
 def test_code_is_read_with_bit_9_most_significant():

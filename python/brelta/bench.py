@@ -8,22 +8,22 @@ import sys
 import time
 from pathlib import Path
 
+from . import measure
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ["spice/integrator1.spice", "spice/integrator2.spice", "spice/brelta_core.spice", "spice/brelta.spice"]
 CONTROLLER = "build/synth/cal_ctrl.spice"
-# Kit cells switch correctly only with chgtol 1e-16 and trtol 1. reltol 2e-3 takes a fifth of the points out of
-# every clock edge of the whole modulator; 3e-3 and above stopped with a time step too small during power-up.
-# At the default gmin of 1e-12 the power-up still stopped so at some clock edge at ff and ss; 1e-11 adds 10 pA
-# a volt on each node, far below the trim DAC's smallest step of 3 nA.
-TRANSIENT_OPTIONS = ".option klu method=gear chgtol=1e-16 trtol=1 reltol=2e-3 gmin=1e-11"
-# whole-circuit timing: VDD settles at 11 us and RST_N is released 120 us later; the trim takes 72 clocks,
-# two of them in the reset synchroniser
+# Kit cells in transient need the settings of the step-cap fragment, whose options every transient deck shares.
+TRANSIENT_OPTIONS = next(line for line in (ROOT / "benches/step_cap.inc").read_text().splitlines()
+                         if line.startswith(".option"))
+# Whole-circuit timing. VDD settles at 11 us and RST_N is released 80 us later, which leaves 18 us over the
+# slowest start-up bench (62 us from VDD at 90 %, ff_cold). The trim takes 72 clocks, two of them in the reset
+# synchroniser.
 PERIOD = 1 / 256e3
 CLOCK_START = 2e-6
-RELEASE = 131e-6
+RELEASE = 91e-6
 TRIM_CLOCKS = 72
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal|.*timestep too small|.*simulation\(s\) aborted)")
 
@@ -93,6 +93,17 @@ def main(run):
     except (BenchError, MeasureError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def common_modes(time, record, instants, clocks):
+    """x1's common mode against VCMO and the summing nodes' against VCMI, in mV, at the given conversion clocks."""
+    x1 = measure.common_mode_error(time, record["x1p"], record["x1n"], record["vcmo"], instants)
+    summing = measure.common_mode_error(time, record["sump"], record["sumn"], record["vcmi"], instants)
+    figures = {}
+    for clock, x1_error, summing_error in zip(clocks, x1, summing):
+        figures[f"x1_cm_error_mv_{clock}"] = 1e3 * x1_error
+        figures[f"summing_cm_error_mv_{clock}"] = 1e3 * summing_error
+    return figures
 
 
 def stimulus(names, values):

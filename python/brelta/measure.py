@@ -28,11 +28,15 @@ def read_columns(path, names):
         raise MeasureError(f"{path}: {table.shape[1]} columns, expected {2 * len(names)} for {names}")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: holds a value that is not finite")
-    columns = {"time": table[:, 0]}
+    # XSPICE event iterations write one instant more than once: keep its last value
+    time = table[:, 0]
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes back")
+    keep = np.append(step > 0, True)
+    columns = {"time": time[keep]}
     for index, name in enumerate(names):
-        columns[name] = table[:, 2 * index + 1]
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+        columns[name] = table[keep, 2 * index + 1]
     return columns
 
 
@@ -66,6 +70,17 @@ def first_crossing(time, voltage, level, rising=True, after=None):
     if len(found) == 0:
         raise MeasureError(f"the signal never crosses {level:.3g} V {'rising' if rising else 'falling'}")
     return float(found[0])
+
+
+def common_mode_error(time, positive, negative, reference, instants):
+    """|(positive + negative) / 2 - reference| of a differential pair at each instant, in volts."""
+    instants = np.asarray(instants, dtype=float)
+    if len(instants) == 0:
+        raise MeasureError("no sampling instants")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("a sampling instant lies outside the record")
+    middle = (np.interp(instants, time, positive) + np.interp(instants, time, negative)) / 2
+    return np.abs(middle - np.interp(instants, time, reference))
 
 
 def read_code(time, record, instant, threshold, bits=10):
