@@ -74,6 +74,21 @@ vmn  outn fn 0
 x1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 iref outp outn vddc 0 cal_dac
 
 * ----------------------------------------------------------------------------
+* starting values
+* ----------------------------------------------------------------------------
+.include nodesets.inc
+x1_start x1.n0 x1.n1 x1.n2 x1.n3 x1.n4 x1.n5 x1.n6 x1.n7 x1.n8 x1.n9
++           x1.s1 x1.s2 x1.s3 x1.s4 x1.s5 x1.s6 x1.s7 x1.s8 x1.s9
++           x1.t1 x1.t2 x1.t3 x1.t4 x1.sump x1.sumn x1.gatep x1.gaten x1.nbias
++           x1.b9_1 x1.b9_2 x1.b9_3 x1.b9_4 x1.b9_5 x1.b8_1 x1.b8_2 x1.b8_3 x1.b8_4 x1.b8_5
++           x1.b7_1 x1.b7_2 x1.b7_3 x1.b7_4 x1.b7_5 x1.b6_1 x1.b6_2 x1.b6_3 x1.b6_4 x1.b6_5
++           x1.b5_1 x1.b5_2 x1.b5_3 x1.b5_4 x1.b5_5 x1.b4_1 x1.b4_2 x1.b4_3 x1.b4_4 x1.b4_5
++           x1.b3_1 x1.b3_2 x1.b3_3 x1.b3_4 x1.b3_5 x1.b2_1 x1.b2_2 x1.b2_3 x1.b2_4 x1.b2_5
++           x1.b1_1 x1.b1_2 x1.b1_3 x1.b1_4 x1.b1_5 x1.b0_1 x1.b0_2 x1.b0_3 x1.b0_4 x1.b0_5 dac_start
+.nodeset v(iref)={vdd-0.456} v(sg)=0.55 v(sc)=0.75 v(sm)=0.2 v(si)=0.4 v(outp)=0.2 v(outn)=0.2
+.nodeset v(fg)=0.45 v(cg)=0.75 v(dp)=0.6 v(dn)=0.6
+
+* ----------------------------------------------------------------------------
 * unit replicas at both ends of the ladder
 * ----------------------------------------------------------------------------
 * Eight units have their sources held at n0 and eight at n9 by buffers that
@@ -218,6 +233,14 @@ let uhi[7] = op1.vh7#branch
 let sigma_lo = 100 * sqrt(mean((ulo - mean(ulo))^2) * 8 / 7) / mean(ulo)
 let sigma_hi = 100 * sqrt(mean((uhi - mean(uhi))^2) * 8 / 7) / mean(uhi)
 
+* The worse end is the unit sigma, held against the 7.3 % that a radix of
+* 1.863 tolerates: bit 1 stays below bit 0 plus one step by (2 - r)/r of its
+* own weight, the least spare of any bit. The weak end (IF 0.2) sets it.
+let unit_sigma = sigma_lo
+if sigma_hi > sigma_lo
+  let unit_sigma = sigma_hi
+end
+
 * ----------------------------------------------------------------------------
 * figures
 * ----------------------------------------------------------------------------
@@ -246,6 +269,10 @@ echo "supply_ua = $&supply_ua"
 echo "iref_ua = $&iref_ua"
 echo "unit_sigma_lo_pct = $&unit_sigma_lo_pct"
 echo "unit_sigma_hi_pct = $&unit_sigma_hi_pct"
+let unit_sigma_pct = unit_sigma
+let unit_sigma_share = unit_sigma / 7.3
+echo "unit_sigma_pct = $&unit_sigma_pct"
+echo "unit_sigma_share = $&unit_sigma_share"
 let weight_0_na = wn[0]
 let weight_1_na = wn[1]
 let weight_2_na = wn[2]

@@ -8,12 +8,15 @@
 * ----------------------------------------------------------------------------
 vdd      vdd    0      {vdd}
 vbtop    vbtop  0      {vdd}
-ibias_a  vbtop  iba    1u
-rleak_a  vbtop  iba    100meg noisy=0
 xbias_a  iba vbp vbpc vbnc vbn iref_a vcmo vcmi vdd 0 bias_mirror
-ibias_r  vbtop  ibr    1u
-rleak_r  vbtop  ibr    100meg noisy=0
 xbias_r  ibr vbp_r vbpc_r vbnc_r vbn_r iref_r vcmo_r vcmi_r vdd 0 bias_mirror
+* IBIAS comes from kit pMOS mirrors on their own supply, which cannot drive the
+* pins above VDD while the bias is still off during gmin or source stepping.
+ibref    bdiode 0      2u
+xmbd1    bdiode bdiode vbtop vbtop sg13_lv_pmos w=4u l=8u
+xmbd2    bdiode bdiode vbtop vbtop sg13_lv_pmos w=4u l=8u
+xmbo_a   iba    bdiode vbtop vbtop sg13_lv_pmos w=4u l=8u
+xmbo_r   ibr    bdiode vbtop vbtop sg13_lv_pmos w=4u l=8u
 vrefp    refp_s 0      {vdd/2 + 0.3}
 rrefp    refp_s vrefp  100 noisy=0
 vrefn    refn_s 0      {vdd/2 - 0.3}
@@ -28,7 +31,7 @@ rinn     in_s   inn    1k noisy=0
 rhi1 ph2 vdd 1k
 rhi2 ph1b vdd 1k
 rhi3 ph1sb vdd 1k
-rhi4 ph2e vdd 1k
+rhi4 ph2e1 vdd 1k
 rhi5 refp vdd 1k
 rhi6 refnb vdd 1k
 rhi7 calb vdd 1k
@@ -50,12 +53,12 @@ rlo11 dlo 0 1k
 * ----------------------------------------------------------------------------
 * A: loop broken at the OTA inputs, the summing side loaded by replica R
 * ----------------------------------------------------------------------------
-xsc_a    inp inn vrefp vrefn vcmi ret_p ret_n aoutp aoutn ph1s ph1sb ph1e ph2e refp refpb refn refnb
+xsc_a    inp inn vrefp vrefn vcmi ret_p ret_n aoutp aoutn ph1s ph1sb ph1e ph2e1 refp refpb refn refnb
 +        cald calb eqd eqb rsts rst1 rst1b vdd 0 sc_int1
 xota_a   ainp ainn aoutp aoutn vcmo acmc ainjp ainjn vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b vdd 0 ota_fc
 xdac_a   dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi iref_a ainjp ainjn vdd 0 cal_dac
-cx1_ap   aoutp  0      0.6p
-cx1_an   aoutn  0      0.6p
+cx1_ap   aoutp  0      1.1p
+cx1_an   aoutn  0      1.1p
 vinjp    adp    ainp   dc 0 ac 0.5
 vinjn    adn    ainn   dc 0 ac 0.5 180
 iocm_p   0      aoutp  dc 0 ac 1n
@@ -63,16 +66,17 @@ iocm_n   0      aoutn  dc 0 ac 1n
 icmc     0      acmc   dc 0 ac 0
 
 * DC-only servos of A: differential output and common mode
+* Their drives are bounded by tanh and CMC is written from VBN.
 badf     0      nadf   i = 1e-6*(v(aoutn) - v(aoutp))
 cadf     nadf   0      1
 radf     nadf   0      1e9 noisy=0
-badp     adp    0      v = v(vcmi) + v(nadf)/2
-badn     adn    0      v = v(vcmi) - v(nadf)/2
+badp     adp    0      v = v(vcmi) + 0.025*tanh(v(nadf)/0.05)
+badn     adn    0      v = v(vcmi) - 0.025*tanh(v(nadf)/0.05)
 bacm     0      nacm   i = 1e-6*((v(aoutp) + v(aoutn))/2 - v(vcmo))
 cacm     nacm   0      1
 racm     nacm   0      1e12 noisy=0
-bacd     acd    0      v = v(nacm)
-racd     acd    acmc   1e10 noisy=0
+bacd     acd    0      v = v(vbn) + 0.5*tanh(v(nacm)/0.5)
+racd     acd    acmc   1e9 noisy=0
 
 * replica R: its inputs load the summing side exactly as OTA A's would
 xota_r   ret_p ret_n routp routn vcmo_r rcmc rinjp rinjn vbp_r vbpc_r vbnc_r vbn_r ph1 ph1b ph2 ph2b vdd 0 ota_fc
@@ -85,22 +89,47 @@ rrdf     nrdf   0      1e9 noisy=0
 brcm     0      nrcm   i = 1e-6*(v(vcmi) - (v(ret_p) + v(ret_n))/2)
 crcm     nrcm   0      1
 rrcm     nrcm   0      1e9 noisy=0
-brdp     rdp    0      v = v(vcmi) + v(nrcm) + v(nrdf)/2
-brdn     rdn    0      v = v(vcmi) + v(nrcm) - v(nrdf)/2
+brdp     rdp    0      v = v(vcmi) + 0.5*tanh(v(nrcm)/0.5) + 0.025*tanh(v(nrdf)/0.05)
+brdn     rdn    0      v = v(vcmi) + 0.5*tanh(v(nrcm)/0.5) - 0.025*tanh(v(nrdf)/0.05)
 rrsp     rdp    ret_p  1e9 noisy=0
 rrsn     rdn    ret_n  1e9 noisy=0
 brcc     0      nrcc   i = 1e-6*((v(routp) + v(routn))/2 - v(vcmo_r))
 crcc     nrcc   0      1
 rrcc     nrcc   0      1e12 noisy=0
-brcd     rcd    0      v = v(nrcc)
-rrcd     rcd    rcmc   1e10 noisy=0
+brcd     rcd    0      v = v(vbn_r) + 0.5*tanh(v(nrcc)/0.5)
+rrcd     rcd    rcmc   1e9 noisy=0
 
-.nodeset v(aoutp)={vdd/2} v(aoutn)={vdd/2} v(routp)={vdd/2} v(routn)={vdd/2}
-+ v(nacm)=0.3 v(acmc)=0.3 v(acd_r)=0.3 v(nrcc)=0.3 v(rcmc)=0.3
-+ v(vbp)={vdd-0.455} v(vbpc)={vdd-0.62} v(vbnc)=0.52 v(vbn)=0.34 v(ainjp)=0.2 v(ainjn)=0.2 v(xbias_a.x)=0
-+ v(vbp_r)={vdd-0.455} v(vbpc_r)={vdd-0.62} v(vbnc_r)=0.52 v(vbn_r)=0.34 v(rinjp)=0.2 v(rinjn)=0.2 v(xbias_r.x)=0
-+ v(ret_p)={vdd/4} v(ret_n)={vdd/4} v(ainp)={vdd/4} v(ainn)={vdd/4}
-
+* ----------------------------------------------------------------------------
+* starting values
+* ----------------------------------------------------------------------------
+.include nodesets.inc
+xbias_a_start iba vbp vbpc vbnc vbn iref_a vcmo vcmi
++           xbias_a.x xbias_a.f0 xbias_a.d0 xbias_a.f1 xbias_a.d1 xbias_a.y1 xbias_a.y2 xbias_a.f3 xbias_a.d3 xbias_a.f4 xbias_a.d4 xbias_a.s3 bias_start
+xbias_r_start ibr vbp_r vbpc_r vbnc_r vbn_r iref_r vcmo_r vcmi_r
++           xbias_r.x xbias_r.f0 xbias_r.d0 xbias_r.f1 xbias_r.d1 xbias_r.y1 xbias_r.y2 xbias_r.f3 xbias_r.d3 xbias_r.f4 xbias_r.d4 xbias_r.s3 bias_start
+xota_a_start aoutp aoutn acmc ainjp ainjn
++           xota_a.tail xota_a.topp xota_a.topn xota_a.degp xota_a.degn xota_a.cstp xota_a.cstn xota_a.csbp xota_a.csbn ota_start
+xota_r_start routp routn rcmc rinjp rinjn
++           xota_r.tail xota_r.topp xota_r.topn xota_r.degp xota_r.degn xota_r.cstp xota_r.cstn xota_r.csbp xota_r.csbn ota_start
+xdac_a_start xdac_a.n0 xdac_a.n1 xdac_a.n2 xdac_a.n3 xdac_a.n4 xdac_a.n5 xdac_a.n6 xdac_a.n7 xdac_a.n8 xdac_a.n9
++           xdac_a.s1 xdac_a.s2 xdac_a.s3 xdac_a.s4 xdac_a.s5 xdac_a.s6 xdac_a.s7 xdac_a.s8 xdac_a.s9
++           xdac_a.t1 xdac_a.t2 xdac_a.t3 xdac_a.t4 xdac_a.sump xdac_a.sumn xdac_a.gatep xdac_a.gaten xdac_a.nbias
++           xdac_a.b9_1 xdac_a.b9_2 xdac_a.b9_3 xdac_a.b9_4 xdac_a.b9_5 xdac_a.b8_1 xdac_a.b8_2 xdac_a.b8_3 xdac_a.b8_4 xdac_a.b8_5
++           xdac_a.b7_1 xdac_a.b7_2 xdac_a.b7_3 xdac_a.b7_4 xdac_a.b7_5 xdac_a.b6_1 xdac_a.b6_2 xdac_a.b6_3 xdac_a.b6_4 xdac_a.b6_5
++           xdac_a.b5_1 xdac_a.b5_2 xdac_a.b5_3 xdac_a.b5_4 xdac_a.b5_5 xdac_a.b4_1 xdac_a.b4_2 xdac_a.b4_3 xdac_a.b4_4 xdac_a.b4_5
++           xdac_a.b3_1 xdac_a.b3_2 xdac_a.b3_3 xdac_a.b3_4 xdac_a.b3_5 xdac_a.b2_1 xdac_a.b2_2 xdac_a.b2_3 xdac_a.b2_4 xdac_a.b2_5
++           xdac_a.b1_1 xdac_a.b1_2 xdac_a.b1_3 xdac_a.b1_4 xdac_a.b1_5 xdac_a.b0_1 xdac_a.b0_2 xdac_a.b0_3 xdac_a.b0_4 xdac_a.b0_5 dac_start
+xdac_r_start xdac_r.n0 xdac_r.n1 xdac_r.n2 xdac_r.n3 xdac_r.n4 xdac_r.n5 xdac_r.n6 xdac_r.n7 xdac_r.n8 xdac_r.n9
++           xdac_r.s1 xdac_r.s2 xdac_r.s3 xdac_r.s4 xdac_r.s5 xdac_r.s6 xdac_r.s7 xdac_r.s8 xdac_r.s9
++           xdac_r.t1 xdac_r.t2 xdac_r.t3 xdac_r.t4 xdac_r.sump xdac_r.sumn xdac_r.gatep xdac_r.gaten xdac_r.nbias
++           xdac_r.b9_1 xdac_r.b9_2 xdac_r.b9_3 xdac_r.b9_4 xdac_r.b9_5 xdac_r.b8_1 xdac_r.b8_2 xdac_r.b8_3 xdac_r.b8_4 xdac_r.b8_5
++           xdac_r.b7_1 xdac_r.b7_2 xdac_r.b7_3 xdac_r.b7_4 xdac_r.b7_5 xdac_r.b6_1 xdac_r.b6_2 xdac_r.b6_3 xdac_r.b6_4 xdac_r.b6_5
++           xdac_r.b5_1 xdac_r.b5_2 xdac_r.b5_3 xdac_r.b5_4 xdac_r.b5_5 xdac_r.b4_1 xdac_r.b4_2 xdac_r.b4_3 xdac_r.b4_4 xdac_r.b4_5
++           xdac_r.b3_1 xdac_r.b3_2 xdac_r.b3_3 xdac_r.b3_4 xdac_r.b3_5 xdac_r.b2_1 xdac_r.b2_2 xdac_r.b2_3 xdac_r.b2_4 xdac_r.b2_5
++           xdac_r.b1_1 xdac_r.b1_2 xdac_r.b1_3 xdac_r.b1_4 xdac_r.b1_5 xdac_r.b0_1 xdac_r.b0_2 xdac_r.b0_3 xdac_r.b0_4 xdac_r.b0_5 dac_start
+.nodeset v(nacm)=0.1 v(nrcc)=0.1 v(nrcm)=0 v(bdiode)={vdd-0.6}
+.nodeset v(ret_p)={vdd/4} v(ret_n)={vdd/4} v(ainp)={vdd/4} v(ainn)={vdd/4}
+.nodeset v(xsc_a.lp)={vdd/2+0.3} v(xsc_a.ln)={vdd/2-0.3} v(xsc_a.rp)={vdd/4} v(xsc_a.rn)={vdd/4} v(xsc_a.sp)={vdd/4} v(xsc_a.sn)={vdd/4}
 
 .control
 * A failed operating point must stop the run, not fall back to a transient one.

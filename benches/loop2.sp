@@ -8,13 +8,19 @@
 * ----------------------------------------------------------------------------
 vdd      vdd    0      {vdd}
 vbtop    vbtop  0      {vdd}
-ibias_a  vbtop  iba    1u
-rleak_a  vbtop  iba    100meg noisy=0
 xbias_a  iba vbp vbpc vbnc vbn iref_a vcmo vcmi vdd 0 bias_mirror
-* IREF_DAC is left open: no DAC injects into this OTA
-ibias_r  vbtop  ibr    1u
-rleak_r  vbtop  ibr    100meg noisy=0
 xbias_r  ibr vbp_r vbpc_r vbnc_r vbn_r iref_r vcmo_r vcmi_r vdd 0 bias_mirror
+* IBIAS comes from kit pMOS mirrors on their own supply, which cannot drive the
+* pins above VDD while the bias is still off during gmin or source stepping.
+ibref    bdiode 0      2u
+xmbd1    bdiode bdiode vbtop vbtop sg13_lv_pmos w=4u l=8u
+xmbd2    bdiode bdiode vbtop vbtop sg13_lv_pmos w=4u l=8u
+xmbo_a   iba    bdiode vbtop vbtop sg13_lv_pmos w=4u l=8u
+xmbo_r   ibr    bdiode vbtop vbtop sg13_lv_pmos w=4u l=8u
+* No DAC injects into this OTA. IREF_DAC is loaded by a copy of the DAC's input
+* diode, because an open sink output has no operating point to start from.
+xirefa   iref_a iref_a vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+xirefr   iref_r iref_r vdd vdd sg13_lv_pmos w=4u l=4u ng=2
 vrefp    refp_s 0      {vdd/2 + 0.3}
 rrefp    refp_s vrefp  100 noisy=0
 vrefn    refn_s 0      {vdd/2 - 0.3}
@@ -31,7 +37,7 @@ rhi5 refp vdd 1k
 rhi6 refnb vdd 1k
 rhi7 calb vdd 1k
 rhi8 eqb vdd 1k
-rhi9 rstsb vdd 1k
+rhi9 rst2b vdd 1k
 rlo1 ph1 0 1k
 rlo2 ph2b 0 1k
 rlo3 ph1s 0 1k
@@ -40,7 +46,7 @@ rlo5 refpb 0 1k
 rlo6 refn 0 1k
 rlo7 cald 0 1k
 rlo8 eqd 0 1k
-rlo9 rsts 0 1k
+rlo9 rst2 0 1k
 
 * ----------------------------------------------------------------------------
 * A: loop broken at the OTA inputs, the summing side loaded by replica R
@@ -49,7 +55,7 @@ vx1      x1_s   0      {vdd/2}
 rx1p     x1_s   x1p    10k noisy=0
 rx1n     x1_s   x1n    10k noisy=0
 xsc_a    x1p x1n vrefp vrefn vcmi vcmo ret_p ret_n aoutp aoutn ph1 ph1b ph2 ph2b ph1s ph1sb ph1e ph2e
-+        refp refpb refn refnb rsts rstsb vdd 0 sc_int2
++        refp refpb refn refnb rst2 rst2b vdd 0 sc_int2
 xota_a   ainp ainn aoutp aoutn vcmo acmc vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b vdd 0 ota_fc_quarter
 xmux     x1p x1n aoutp aoutn cald calb cmpp cmpn vdd 0 cmp_mux
 xcmp     cmpp cmpn ph1 q qb vdd 0 comparator
@@ -60,16 +66,17 @@ iocm_n   0      aoutn  dc 0 ac 1n
 icmc     0      acmc   dc 0 ac 0
 
 * DC-only servos of A: differential output and common mode
+* Their drives are bounded by tanh and CMC is written from VBN.
 badf     0      nadf   i = 1e-6*(v(aoutn) - v(aoutp))
 cadf     nadf   0      1
 radf     nadf   0      1e9 noisy=0
-badp     adp    0      v = v(vcmi) + v(nadf)/2
-badn     adn    0      v = v(vcmi) - v(nadf)/2
+badp     adp    0      v = v(vcmi) + 0.025*tanh(v(nadf)/0.05)
+badn     adn    0      v = v(vcmi) - 0.025*tanh(v(nadf)/0.05)
 bacm     0      nacm   i = 1e-6*((v(aoutp) + v(aoutn))/2 - v(vcmo))
 cacm     nacm   0      1
 racm     nacm   0      1e12 noisy=0
-bacd     acd    0      v = v(nacm)
-racd     acd    acmc   1e10 noisy=0
+bacd     acd    0      v = v(vbn) + 0.5*tanh(v(nacm)/0.5)
+racd     acd    acmc   1e9 noisy=0
 
 * replica R: its inputs load the summing side exactly as OTA A's would
 xota_r   ret_p ret_n routp routn vcmo_r rcmc vbp_r vbpc_r vbnc_r vbn_r ph1 ph1b ph2 ph2b vdd 0 ota_fc_quarter
@@ -81,22 +88,34 @@ rrdf     nrdf   0      1e9 noisy=0
 brcm     0      nrcm   i = 1e-6*(v(vcmi) - (v(ret_p) + v(ret_n))/2)
 crcm     nrcm   0      1
 rrcm     nrcm   0      1e9 noisy=0
-brdp     rdp    0      v = v(vcmi) + v(nrcm) + v(nrdf)/2
-brdn     rdn    0      v = v(vcmi) + v(nrcm) - v(nrdf)/2
+brdp     rdp    0      v = v(vcmi) + 0.5*tanh(v(nrcm)/0.5) + 0.025*tanh(v(nrdf)/0.05)
+brdn     rdn    0      v = v(vcmi) + 0.5*tanh(v(nrcm)/0.5) - 0.025*tanh(v(nrdf)/0.05)
 rrsp     rdp    ret_p  1e9 noisy=0
 rrsn     rdn    ret_n  1e9 noisy=0
 brcc     0      nrcc   i = 1e-6*((v(routp) + v(routn))/2 - v(vcmo_r))
 crcc     nrcc   0      1
 rrcc     nrcc   0      1e12 noisy=0
-brcd     rcd    0      v = v(nrcc)
-rrcd     rcd    rcmc   1e10 noisy=0
+brcd     rcd    0      v = v(vbn_r) + 0.5*tanh(v(nrcc)/0.5)
+rrcd     rcd    rcmc   1e9 noisy=0
 
-.nodeset v(aoutp)={vdd/2} v(aoutn)={vdd/2} v(routp)={vdd/2} v(routn)={vdd/2}
-+ v(nacm)=0.3 v(acmc)=0.3 v(acd_r)=0.3 v(nrcc)=0.3 v(rcmc)=0.3
-+ v(vbp)={vdd-0.455} v(vbpc)={vdd-0.62} v(vbnc)=0.52 v(vbn)=0.34 v(xbias_a.x)=0
-+ v(vbp_r)={vdd-0.455} v(vbpc_r)={vdd-0.62} v(vbnc_r)=0.52 v(vbn_r)=0.34 v(xbias_r.x)=0
-+ v(ret_p)={vdd/4} v(ret_n)={vdd/4} v(ainp)={vdd/4} v(ainn)={vdd/4}
-
+* ----------------------------------------------------------------------------
+* starting values
+* ----------------------------------------------------------------------------
+.include nodesets.inc
+xbias_a_start iba vbp vbpc vbnc vbn iref_a vcmo vcmi
++           xbias_a.x xbias_a.f0 xbias_a.d0 xbias_a.f1 xbias_a.d1 xbias_a.y1 xbias_a.y2 xbias_a.f3 xbias_a.d3 xbias_a.f4 xbias_a.d4 xbias_a.s3 bias_start
+xbias_r_start ibr vbp_r vbpc_r vbnc_r vbn_r iref_r vcmo_r vcmi_r
++           xbias_r.x xbias_r.f0 xbias_r.d0 xbias_r.f1 xbias_r.d1 xbias_r.y1 xbias_r.y2 xbias_r.f3 xbias_r.d3 xbias_r.f4 xbias_r.d4 xbias_r.s3 bias_start
+xota_a_start aoutp aoutn acmc xota_a.foldp xota_a.foldn
++           xota_a.tail xota_a.topp xota_a.topn xota_a.degp xota_a.degn xota_a.cstp xota_a.cstn xota_a.csbp xota_a.csbn ota_start
+xota_r_start routp routn rcmc xota_r.foldp xota_r.foldn
++           xota_r.tail xota_r.topp xota_r.topn xota_r.degp xota_r.degn xota_r.cstp xota_r.cstn xota_r.csbp xota_r.csbn ota_start
+xcmp_start q qb
++           xcmp.latch_p xcmp.latch_n xcmp.dp xcmp.dn xcmp.set xcmp.reset xcmp.set_b xcmp.reset_b xcmp.qx xcmp.qbx comparator_start
+.nodeset v(nacm)=0.02 v(nrcc)=0.02 v(nrcm)=0 v(bdiode)={vdd-0.6}
+.nodeset v(ret_p)={vdd/4} v(ret_n)={vdd/4} v(ainp)={vdd/4} v(ainn)={vdd/4}
+.nodeset v(xsc_a.ap)={vdd/2} v(xsc_a.an)={vdd/2} v(xsc_a.bp)={vdd/2+0.3} v(xsc_a.bn)={vdd/2-0.3} v(xsc_a.rp)={vdd/4} v(xsc_a.rn)={vdd/4}
+.nodeset v(cmpp)={vdd/2} v(cmpn)={vdd/2}
 
 .control
 * A failed operating point must stop the run, not fall back to a transient one.
