@@ -13,9 +13,12 @@ CELLS       := $(basename $(notdir $(wildcard cells/*.spice)))
 SCHEMATICS  := $(CELLS:%=xschem/%.sch)
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists synth main signoff test clean
+.PHONY: all schematics netlists synth flow main signoff test deps clean
 
-all: netlists synth
+all: netlists synth layout
+
+include layout/layout.mk
+include tools/plots.mk
 
 # ----------------------------------------------------------------------------
 # leaf schematics
@@ -55,14 +58,18 @@ build/cosim/cal_ctrl.vvp: cosim/cal_ctrl_cosim.v build/synth/cal_ctrl.json
 	iverilog -g2012 -o $@ cosim/cal_ctrl_cosim.v build/synth/cal_ctrl.v \
 	    $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_udp.v > build/cosim/iverilog.log 2>&1
 
+# The flow bench runs this itself; the target is for work on the floorplan.
+flow: rtl/cal_ctrl.sv
+	flow/run_flow.sh build/flow
+
 # ----------------------------------------------------------------------------
 # benches
 # ----------------------------------------------------------------------------
-# whole-circuit benches at typical, one thread each, without the CI budget on their run time
-main: all
-	sed -e 's/^name = "brelta"/name = "brelta_main"/' -e 's/^minutes = 30$$/minutes = 240/' \
-	    -e 's/^minutes = 45$$/minutes = 360/' signoff/brelta.toml > build/main.toml
-	signoff sim -j 2 --out build/signoff/main build/main.toml whole track --corner tt
+# whole-circuit benches and the model at typical, one thread each, without CI's budgets on their run time
+main: deps all
+	sed -e 's/^name = "brelta"/name = "brelta_main"/' -e 's/^minutes = 100$$/minutes = 240/' \
+	    -e 's/^minutes = 30$$/minutes = 240/' signoff/brelta.toml > build/main.toml
+	signoff sim -j 3 --out build/signoff/main build/main.toml whole track model --corner tt
 
 signoff: all
 	signoff run signoff/brelta.toml
@@ -70,8 +77,12 @@ signoff: all
 # ----------------------------------------------------------------------------
 # tests
 # ----------------------------------------------------------------------------
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
+
+# Python packages that the benches and tests import, from PyPI
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 clean:
 	rm -rf build

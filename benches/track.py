@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import numpy as np
 
-from brelta import bench, measure
+from brelta import bench, fit, measure, model
 
 FULL_SCALE = 0.6
 STEPS = [(0.5, 200), (-0.7, 140), (0.7, 140)]  # input in FS, conversion clocks
@@ -37,8 +37,10 @@ def run():
     if link.is_symlink() or link.exists():
         link.unlink()
     os.symlink(bench.ROOT / "build/cosim/cal_ctrl.vvp", link)
+    # hundreds of conversion clocks run with looser step control than whole (phase_gen prints its delay error)
+    body = body.replace(bench.TRANSIENT_OPTIONS, bench.TRACK_OPTIONS)
     _, seconds = bench.simulate("track", bench.deck(f"tracking at {corner['corner']}", body, controller=False,
-                                                    levels=bench.LEVELS[:3]))
+                                                    levels=bench.LEVELS[:3], options=bench.TRACK_OPTIONS))
     record = measure.read_columns(corner["folder"] / "track.txt", NAMES + PROBES)
     time = record["time"]
 
@@ -65,7 +67,12 @@ def run():
     figures["plain_mean_first"] = measure.plain_mean(windows[0][0])
     figures |= bench.common_modes(time, record, instants[[0, 20]], (1, 21))
     figures["seconds_per_clock"] = seconds / ((time[-1] - bench.CLOCK_START) / bench.PERIOD)
-    return figures
+
+    # the model, fitted at this corner, from reset on the first step with the transistors' trim code and no noise
+    parameters, _ = fit.corner_fit()
+    model_bits = model.agreement_bits(parameters, code=figures["final_code"], inputs=STEPS[0][0],
+                                      clocks=STEPS[0][1], folder=corner["folder"] / "agreement")
+    return figures | model.agreement(model_bits, bits[:STEPS[0][1]])
 
 
 if __name__ == "__main__":

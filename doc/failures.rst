@@ -133,8 +133,27 @@ runs at tt unless a corner is named.
 5.5 Output common mode set by the DAC current
     With the DAC's 0.52 uA a side the first OTA's output common mode sat 14.5 mV above VCMO in the start-up
     bench, because its SC-CMFB is proportional and the trimmed sinks needed a higher gate. One more unit on
-    VBN in each fixed sink now carries the DAC's common-mode current. The start-up bench has not run to its end
-    since (section 6).
+    VBN in each fixed sink now carries the DAC's common-mode current.
+
+5.6 Slow and ringing output common mode
+    Once the start-up transient ran to its end, the first OTA's output common mode took 109 us to come within
+    10 mV of VCMO at tt and rang on the way. The fixed sinks left CMC about 25 mV from VBN, so the SC-CMFB
+    had to pump its sense capacitors a long way, and its 2 pF refresh against 0.6 pF of sense made each clock's
+    correction overshoot. The fixed sinks are now sized so that CMC sits at VBN at tt (0.4 mV from it, -3.4 mV
+    at ss, 85 C, 5.1 mV at ff, -40 C), with 1 pF refresh and 0.6 pF sense capacitors, and the quarter OTA's
+    sinks the same way. The start-up bench settles in 50.6 us at tt and 62.3 us at worst.
+
+5.7 OTA1 loaded by Ci1 during the trim
+    With the summing-node clamp on through the trim and the references still switching, each output of the
+    first OTA carried Ci1 to ground, and the decision gain in front of the comparator was about 104 instead of
+    1,500. The clamp now releases once the integrator has taken its charge, and the summing-node and
+    reference switches of Cs1 stay open through the decisions, so the OTA drives only the mux, the equaliser
+    and its own CMFB capacitors.
+
+5.8 OTA1 out of headroom at the x1 peak
+    At ss, 1.08 V, 85 C the first OTA kept 48.6 dB of gain at +-0.24 V a side, because the cascodes' Vdsat
+    there is about 0.15 V and the sinks' degeneration takes 70 mV. x1 is halved instead (Ci1 of 16 units, Cs2a
+    of 4), which keeps x2 and the loop and leaves +-0.12 V a side at the 0.7 FS peak.
 
 6. Simulation
 -------------
@@ -144,10 +163,131 @@ runs at tt unless a corner is named.
     power-up, at every corner. A supply resistance of 1 ohm (with or without decoupling), reltol 3e-3 and above,
     and the default gmin of 1e-12 made it come earlier; 10 mOhm, reltol 2e-3 and gmin 1e-11 move it later but do
     not remove it, nor do trapezoidal integration, a sine clock, a stiffer common-mode string or removing the
-    comparator, the mux or the second integrator one at a time. Not mended yet.
+    comparator, the mux or the second integrator one at a time. A tracer of the OSDI evaluations showed why:
+    ngspice stepped 2 to 10 ns across a clock edge, Newton's first iterates swung the kit cells' inner nodes
+    by hundreds of volts (PSP103 has no limiting) and the NaNs that followed poisoned every retry. A source
+    that drives only its own resistor now puts breakpoints over each clock ramp and in the 32 ns after it
+    (benches/step_cap.inc, typed out by tools/step_cap.py), and the supply ramp gets its own grid.
 
 6.2 Trim search on a false operating point
     An integrating CMC servo in the trim search let some seeds settle on an operating point with 30 dB of
     gain, and a proportional gain of 500 left two seeds with none. The servo is proportional with a gain of 20,
     which leaves the output common mode about 6 mV from VCMO, and every operating point starts from nodesets
     at the typical values.
+
+6.3 Breakpoints lost on the clock's own corners
+    The first step cap put its breakpoints on the clock's corners, exactly where the PULSE source has its
+    own. Rounding merged the two, and ngspice still stepped 10 ns into a rising edge. The cap's grid now
+    starts half a nanosecond before each ramp, so that no breakpoint falls on a corner of the clock.
+
+6.4 Supply ramp without breakpoints
+    With the cap only on the clock, the start-up transient at ss, -40 C stopped during the supply ramp, where
+    the kit cells switch as VDD passes their threshold and no clock edge is near. A second source puts a
+    breakpoint every 10 ns through the first 12 us, where a latch in the kit cells resolves on its own as VDD
+    rises (benches/ramp_cap.inc).
+
+6.5 Repeated time points in the co-simulated record
+    The co-simulated controller writes equal consecutive time points (event iterations of its bridges), and
+    the record reader rejected them as time not increasing. It now keeps the last value at a repeated instant
+    and still fails on time going back.
+
+7. Layout
+---------
+
+7.1 Contacts at the ends of tap rows
+    The first tap rows of the OTA and DAC scripts broke the contact rules Cnt.c and Cnt.g2 at their ends. The
+    row script now places each row's end contacts inside those rules.
+
+7.2 N-well enclosure of the n-taps
+    The n-taps of the pMOS guard ring sat closer to the well edge than NW.e allows. The well is now drawn
+    around the ring with the rule's enclosure.
+
+7.3 Metal area of via stacks
+    The via stacks onto the MIM plates and the ports left M3 and M4 pieces, and the inverters' pin stacks left
+    M2 pieces, under the minimum areas of M3.d, M4.d and M2.d. Each stack now draws its pads large enough.
+
+7.4 Resistors without their recognition layer
+    Magic writes the rppd resistors without the EXTBlock layer that the kit's decks need to see a resistor. A
+    short script (layout/extblock.py) adds it to the GDS over each resistor body.
+
+7.5 Integer division in Tcl
+    A coordinate came out truncated because Tcl divided two integers. The scripts compute sizes as floating
+    point.
+
+7.6 LVS broken by a change of the schematic
+    After the CMFB sinks were resized in the cell, the drawn OTA no longer matched its schematic. The scripts
+    now read every size from the cell's netlist, so that the layout follows the schematic.
+
+7.7 Extracted bench without its neighbours
+    The extracted OTA bench needs the bias mirror and the DAC that load the OTA, and without starting values
+    its operating point failed at tt and at ff, 1.32 V, -40 C. The neighbours are read from their schematic
+    netlists with their estimated wire loads, and the bench starts from the shared starting values.
+
+8. Trim search and offset bench
+-------------------------------
+
+8.1 Decision transient stalled at the ss corners
+    The comparator's tail floats while its clock is low, and PSP103 ignores gmin, so Newton took 27
+    iterations a point at ss, 85 C and two seed runs had not ended after 10 minutes. The decision and
+    comparator-offset decks now set rshunt to 1e12 ohm (1 pA at 1 V), which brought a decision deck to about
+    15 s.
+
+8.2 Re-search at 27 C from one code's operating point
+    Starting values taken from the operating point at one trim code made every other code's operating point
+    need gmin stepping (13,700 Newton iterations against 130). The nodes that follow the code (its drivers,
+    the DAC's bit complements and mirror gates, the servo's nodes) are now left out.
+
+8.3 Decision deck without its cells
+    The decision deck instantiates sc_int1 and cmp_mux, which the offset bench did not list, so ngspice
+    stopped on an unknown subcircuit at every seed. The bench now lists both.
+
+8.4 Servo check lost after .ac
+    A vector made after the operating point no longer exists once .ac has run, so the ota1 deck's check of its
+    servos read nothing. The value is kept in a shell variable.
+
+8.5 Comparator offset and the ramp slope
+    Under the long benches' step settings the comparator offset moved by 0.5 mV with the slope of its input
+    ramp (-4.24 against -3.74 mV at tt, seed 1); strict settings put both within 0.25 mV. The effect is
+    numerical and about 1 uV at OTA1's input, so the settings are kept.
+
+8.6 Decision gain read at the wrong edge
+    OTA1's output falls in every phase 1, when the CMFB refresh capacitors switch onto it, so the gain read at
+    a falling edge was 25 % low. It is read at the comparator's rising edge, which the controller samples.
+
+9. Model and fits
+-----------------
+
+9.1 Comparator staircase stopped at a clock edge
+    With its own step cap and the default chgtol and trtol 7, the comparator's transient stopped at 73.27 us,
+    2.5 ns into a falling CLK edge, in the clock buffer. It now includes step_cap.inc and takes its options.
+
+9.2 Charge-transfer run without an operating point
+    The clocked run of the core from DC supplies found no operating point at t = 0 (singular matrix at sc_int2's
+    reference node), even with starting values for every phase-generator and switch node. It now starts from a
+    supply ramp, as the whole-circuit benches do, and begins its sequence 20 clocks after the clock starts.
+
+9.3 Control edges without a step cap
+    The copy with one Cs2a unit short stopped 12 ns after a falling control edge, where step_cap.inc's grid has
+    spread out. A second cap source puts corners every 0.25 ns through each control edge and every 0.5 ns for
+    the 15 ns after it, 0.125 ns off step_cap.inc's corners.
+
+9.4 Gain curve wrong in the middle
+    A fifth-order curve fitted out to 0.6 V put OTA1's gain at 0.24 V 8 % high and OTA2's 18 % high. The fit
+    now fixes its linear term at 1/gain from .ac and reaches only 1.5 times x1's 0.7 FS peak, and x2's peak;
+    both then agree within 0.3 %.
+
+10. Inversion factors
+---------------------
+
+10.1 Sweep that never reached weak inversion
+    Long sg13_lv nMOS carry about IC 0.01 at VGS = 0, so a gate sweep from 0 V never reached weak inversion and
+    gave no slope factor. The sweep starts at -0.4 V.
+
+10.2 gm read as a constant
+    Saving @n...[gm] across a DC sweep loop with alterparam and reset returned one value throughout. gm is
+    taken from the derivative of the drain current instead.
+
+10.3 Ladder units read against their comments
+    The trim DAC's ladder comments give the forward inversion factor of units that run in triode, which the
+    table's ID / (I0 W/L) reads 3 to 5 times low. The table lists them beyond a factor of 3; their forward
+    factor, taken from gm + gds + gmb, agrees with the comments within 0.8 to 1.2, so the sizes stand.

@@ -18,6 +18,8 @@ CONTROLLER = "build/synth/cal_ctrl.spice"
 # Kit cells in transient need the settings of the step-cap fragment, whose options every transient deck shares.
 TRANSIENT_OPTIONS = next(line for line in (ROOT / "benches/step_cap.inc").read_text().splitlines()
                          if line.startswith(".option"))
+# track's hundreds of conversion clocks run with ngspice's default charge tolerance and trtol 7
+TRACK_OPTIONS = ".option klu method=gear trtol=7 reltol=2e-3 gmin=1e-11"
 # Whole-circuit timing. VDD settles at 11 us and RST_N is released 80 us later, which leaves 18 us over the
 # slowest start-up bench (62 us from VDD at 90 %, ff_cold). The trim takes 72 clocks, two of them in the reset
 # synchroniser.
@@ -63,20 +65,39 @@ def deck(title, body, levels=LEVELS, controller=True, options=TRANSIENT_OPTIONS)
 
 
 def simulate(name, text):
-    """Run one ngspice deck in the run folder; returns the log's text and the seconds it took."""
+    """Run one ngspice deck in the run folder; returns the log's text and the CPU seconds it took."""
+    return simulate_all({name: text})[name]
+
+
+def simulate_all(decks):
+    """Run several ngspice decks side by side, one thread each; returns each one's log text and CPU seconds."""
     folder = environment()["folder"]
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    begun = time.time()
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    seconds = time.time() - begun
-    output = log.read_text(errors="replace")
-    failures = [line.strip() for line in FAILURES.findall(output)]
-    if done.returncode != 0 or failures:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {failures[:2]}; see {log}")
-    return output, seconds
+    running = {}
+    for name, text in decks.items():
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        stream = open(folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        running[process.pid] = (name, stream)
+
+    # wait4 gives each run's own CPU time, which does not depend on how many share the cores
+    results, problems = {}, []
+    while running:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, stream = running.pop(pid)
+        stream.close()
+        log = folder / f"{name}.log"
+        output = log.read_text(errors="replace")
+        failures = [line.strip() for line in FAILURES.findall(output)]
+        code = os.waitstatus_to_exitcode(status)
+        if code != 0 or failures:
+            problems.append(f"ngspice failed in {name} (exit {code}): {failures[:2]}; see {log}")
+        results[name] = (output, usage.ru_utime + usage.ru_stime)
+    if problems:
+        raise BenchError("; ".join(problems))
+    return results
 
 
 def report(figures):
