@@ -48,14 +48,20 @@ clclkn clkn 0 200f
 * timing, from the second clock on
 * ----------------------------------------------------------------------------
 * Delays are signed off at reltol 1e-3, chgtol 1e-16 and trtol 0.15 (plot tran1). The second run (tran2)
-* repeats them at the settings of the long benches, and delay_error_pct is its largest departure.
+* repeats them at the settings of whole and the decision decks, the third (tran3) at those of track, and
+* delay_error_pct and delay_error_track_pct are their largest departures.
 option reltol=1e-3 chgtol=1e-16 trtol=0.15
 tran 20n 12u 0 20n
 let half_vdd = v(vdd)[0] / 2
 set half = "$&half_vdd"
-foreach pass 1 2
+foreach pass 1 2 3
   if $pass = 2
     option reltol=2e-3 chgtol=1e-15 trtol=4
+    reset
+    tran 20n 12u 0 20n
+  end
+  if $pass = 3
+    option reltol=2e-3 chgtol=1e-14 trtol=7
     reset
     tran 20n 12u 0 20n
   end
@@ -83,9 +89,11 @@ let nonoverlap_ns = 1e9 * vecmin(tran1.times[0,2])
 let lead_ns = 1e9 * vecmin(tran1.times[3,5])
 let delay_ns = 1e9 * tran1.times[6]
 let delay_error_pct = 100 * vecmax(abs(tran2.times / tran1.times - 1))
+let delay_error_track_pct = 100 * vecmax(abs(tran3.times / tran1.times - 1))
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "lead_ns = $&lead_ns"
 echo "delay_ns = $&delay_ns"
 echo "delay_error_pct = $&delay_error_pct"
+echo "delay_error_track_pct = $&delay_error_track_pct"
 .endc
 .end

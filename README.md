@@ -9,7 +9,7 @@ controller sets a 10-bit sub-binary M/2.5M pseudo-MOS current DAC that injects i
 ```
          VREFP VREFN                          VREFP VREFN
              |   |                                |   |
- INP --[sc_int1: Cs1 3 pF, Ci1 12 pF]--+--[sc_int2: Cs2a, Cs2b, Ci2]--+
+ INP --[sc_int1: Cs1 3 pF, Ci1 24 pF]--+--[sc_int2: Cs2a, Cs2b, Ci2]--+
  INN --[  sampling, reference, reset ]  |  [ sampling, reference, reset]|
              |        ^ INJP/INJN       |                               |
           [ota_fc]----+            [ota_fc_quarter]                  [cmp_mux]--[comparator]--D--+
@@ -19,78 +19,121 @@ controller sets a 10-bit sub-binary M/2.5M pseudo-MOS current DAC that injects i
  CLK ----[phase_gen]----> PH1 PH2 PH1E PH2E PH1S REFP REFN CKC, drivers of CAL EQ INT_RST
 ```
 
-## 1. Results at typical
 
-The table below gives the main figures at tt (1.2 V, 27 C). Every figure is from the schematic with estimated
-wire loads; nothing is drawn yet. Each names the bench of `signoff/brelta.toml` that made it.
+## 1. Results
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Trim time from reset release | not yet measured (section 4) | 128 clocks | whole |
-| Distance of the trim code from its ends | not yet measured (section 4) | >= 1 code | whole |
-| Power, every source, clock running | not yet measured (section 4) | 40 uW | whole |
-| DC tracking error, sinc3 windows | not yet measured (section 4) | 0.5 % of FS | track |
-| Residual offset, worst of 20 seeds | 36.7 uV | 150 uV | offset |
-| Untrimmed offset, 20 seeds | 4.8 to 593 uV | reported | offset |
-| Trim codes reached, 20 seeds | 517 to 556 | 1 to 1022 | offset |
-| OTA1 DC gain | 70.5 dB | 60 dB | ota1 |
-| Supply current of the bias and both OTAs, with the DAC | 5.6 + 10.0 + 2.5 uA | | bias |
-| OTA1 input noise at 1 kHz, .noise estimate | 90 nV/rtHz | 150 nV/rtHz | ota1 |
-| Integrator 1 phase margin, differential / common mode | 78.5 / 97 deg | 60 / 45 deg | loop1 |
-| Integrator 2 phase margin, differential / common mode | 79.6 / 89 deg | 60 / 45 deg | loop2 |
-| Largest charge step, summing-node error | 0.90 mV | 1 mV | slew |
-| Comparator decision, 1 mV | 2.6 ns | 200 ns | comparator |
-| Phase non-overlap / early-phase lead | 1.75 / 0.97 ns (1.06 / 0.61 ns at ff, -40 C) | >= 1 / >= 0.5 ns | phase_gen |
-| Trim DAC smallest step / full scale | 3.24 / 930 nA | | cal_dac |
+The table below gives the figures of each row at the four corners of the specification: tt (1.2 V, 27 C),
+ss_hot (ss, 1.08 V, 85 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs).
+Each figure names its bench and says which netlist it ran on: schematic (estimated wire loads) or extracted
+(OTA1 and the trim DAC from their layouts, capacitance only). Runs named "CI" are `signoff run` in `.ci/run`;
+the others are `signoff sim` of the same bench outside CI, listed in section 4.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench, netlist |
+|---|---|---|---|---|---|---|
+| Trim time from reset release, clocks | 72 | | 72 | | 128 | whole, extracted (section 4) |
+| Trim code (distance from its ends) | 537 (486) | | 544 (479) | | >= 1 | whole, extracted (section 4) |
+| Power, every source, clock running | 26.3 uW | | | | 40 uW | whole, extracted (section 4) |
+| DC tracking error, sinc3 windows, % of FS | 0.053 | | | | 0.5 (tt), 1.0 | track, schematic (section 4) |
+| Model against transistors, plain means over clocks 21 to 200, % of FS | 1.11 | | | | 2 | track, schematic (section 4) |
+| Residual offset, worst of 20 seeds | 52.0 uV | 60.2 uV | 52.7 uV | 34.0 uV | 150 uV | offset, schematic |
+| Decision gain of the trim, 20 seeds | 477 to 485 | 358 to 364 | 569 to 580 | 677 to 691 | | offset, schematic |
+| Trim codes, 20 seeds | 513 to 556 | 514 to 556 | 512 to 564 | 457 to 556 | 1 to 1022 | offset, schematic |
+| OTA1 DC gain | 70.5 dB | 67.4 dB | 72.8 dB | 73.1 dB | 60 dB | ota1 in signoff/ota_fc.toml, extracted |
+| OTA1 gain at the x1 peak of 0.7 FS (+-0.12 V a side) | 70.4 dB | 64.5 dB | 72.6 dB | 72.8 dB | 60 dB | ota1, schematic |
+| OTA1 input noise at 1 kHz, .noise | 90 | 103 | 77 | 75 nV/rtHz | 150 nV/rtHz | ota1, schematic |
+| Integrator 1 phase margin, differential / common mode | 80 / 95 | 82 / 95 | 81 / 98 | 78 / 96 deg | 60 / 45 deg | loop1, schematic |
+| Integrator 2 phase margin, differential / common mode | 85 / 90 | 90 / 90 | 92 / 91 | 82 / 90 deg | 60 / 45 deg | loop2, schematic |
+| Start-up, VDD at 90 % to bias and common modes settled | 50.6 us | 58.4 us | 54.5 us | 62.3 us | 100 us | startup, schematic |
+| Largest charge step, summing-node error | 0.86 mV | | 0.74 mV | | 1 mV | slew, extracted |
+| Least DAC redundancy, 20 mismatch samples | 0.123 | 0.143 | 0.125 | 0.094 steps | >= 0 | cal_dac, schematic |
+| Least DAC redundancy, no mismatch | 0.157 | 0.172 | 0.210 | 0.137 steps | >= 0 | cal_dac in signoff/cal_dac.toml, extracted |
+| Model SNDR at -6 dBFS, worst of two noise seeds | 81.4 dB | 82.1 dB | 82.5 dB | 82.5 dB | 80 dB | model, schematic fits |
+| Largest error of the fitted charge gains | 0.049 % | 0.052 % | 0.063 % | 0.041 % | 1 % | model, schematic |
+| Controller bench failures / unknown outputs after reset | 0 / 0 | | | | 0 / 0 | logic (no corners) |
+| Controller flow: violations, setup / hold slack | 0, 1752 / 0.091 ns | | | | 0, >= 0 | flow (slow and fast Liberty) |
+
+Blank cells are corners that the row does not hold (power, slewing, the controller) or whole-circuit corners
+not yet run outside CI; CI's own figures for every row stand in its report (build/signoff/brelta/report.json).
+The model's stretch row (86 dB) is missed at every corner, because the ideal loop reaches 84.7 dB.
 
 ## 2. Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice (45) with its XSPICE code models and Icarus
-support (`ivlng`), xschem, Yosys with read_slang, Icarus Verilog, Python 3 with numpy, scipy and pytest, and
-`signoff`, the project's sign-off command. `signoff run signoff/brelta.toml` judges every row of the
+support (`ivlng`), xschem, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout with its Python module
+(`$PYTHON_EXE`), OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest (from
+PyPI), and `signoff`, the project's sign-off command. `signoff run signoff/brelta.toml` judges every row of the
 specification; only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failure is on the
-list of open items, signoff/pending, which CI prints.
+list of open items, signoff/pending, which CI prints. signoff/ota_fc.toml and signoff/cal_dac.toml sign off
+the two drawn blocks (DRC, LVS, extraction and their rows on the extracted netlists).
 
 ## 3. Use
 
-On a fresh machine, with the tools above on the path:
+On a fresh machine, with the tools above on the path, two commands do the whole set-up:
 
-    make main     # builds everything, then the whole-circuit benches (whole, track) at typical
-    make test     # the Python tests of the measurements and the ideal loop
+    make main     # installs the Python packages, builds everything, then whole, track and model at typical
+    make test     # installs the Python packages, then the Python tests (about 2 minutes)
 
-`make all` builds the schematic netlists (xschem) and the controller (Yosys, then a SPICE netlist of kit cells
-and an Icarus image for co-simulation). `make signoff` runs the whole sign-off, which CI runs through `.ci/run`.
+`make main` takes about an hour and a half on three threads. `make all` builds the schematic netlists (xschem), the
+controller (Yosys, then a SPICE netlist of kit cells and an Icarus image for co-simulation) and the layouts of
+OTA1 and the trim DAC (Magic). `make signoff` runs the whole sign-off, `make layout-rules` the project's own
+check of two kit rules on both layouts, `make flow` the controller's OpenROAD flow, `make inversion` the table
+of inversion factors and `make plots` the datasheet plots.
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells, written as SPICE subcircuits with the reason for every size |
+| cells/ | leaf cells, written as SPICE subcircuits with the inversion factor and reason for every size |
 | xschem/ | their schematics and symbols, typed out by tools/netlist_to_schematic.py |
 | spice/ | the levels above: integrator1, integrator2, brelta_core, brelta |
 | rtl/, synth/, cosim/ | the controller, its synthesis script and its co-simulation wrapper |
+| model/ | the real-number model, its testbench, the controller's bench and reset test |
+| layout/ | Magic Tcl scripts of OTA1 and the trim DAC |
+| flow/ | the controller's OpenROAD flow configuration |
 | benches/ | ngspice decks and the scripts of the command benches |
-| python/brelta/ | measurements (bitstream means, sinc3 windows, SNDR, power) and the ideal loop |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review and design failures |
+| python/brelta/ | measurements, the ideal loop, the model's fits and runs |
+| tools/ | generators (schematics, gate netlist, step cap), the kit-rule check, inversion factors, plots |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| doc/ | design review, design failures, plots |
+
+Areas: OTA1 49,920 um^2 (145.1 x 344.2 um), trim DAC 76,365 um^2 (165.5 x 461.4 um), controller 13,592 um^2
+routed; neither analog layout has been optimised for area. doc/plots holds their images.
 
 ## 4. Whole-circuit runs
 
-The two whole-circuit benches ramp VDD, release RST_N 120 us later and let the circuit trim itself. `whole`
-runs every block and the controller's kit cells as transistors (about 1,900 MOS) through the trim and 20
-conversion clocks at +0.5 FS. `track` co-simulates the controller's gate netlist in Icarus through kit-cell
-buffers and applies +0.5 FS for 200 clocks, then -0.7 FS and +0.7 FS for 140 clocks each.
+The two whole-circuit benches ramp VDD, release RST_N at 91 us (18 us after the slowest start-up bench has
+settled) and let the circuit trim itself. `whole` runs every block and the controller's kit cells as transistors
+(about 1,900 MOS); at tt it then converts +0.5 FS for 21 clocks and reads power, and at the other corners it
+stops once the trim code is held. `track` co-simulates the controller's gate netlist in Icarus through kit-cell
+buffers, applies +0.5 FS for 200 clocks and -0.7 FS and +0.7 FS for 140 clocks each, and compares the model,
+fitted at the same corner, over conversion clocks 21 to 200 of the first step.
 
-Neither bench has finished yet. On one thread at tt the phase generator's edges cost about 1,000 transient
-points a clock, at 40 ms a point for the whole circuit with the controller (about 1,900 MOS) and 12 ms without
-it, so whole needs about 90 minutes and track about two hours, three times the budgets of 30 and 45 minutes
-that the configuration holds. CI therefore stops both at their budgets and their rows stay on the list of open
-items. Runs made without the budget (`make main`) stopped earlier: the power-up transient ends with ngspice's
-time step too small at a clock edge (whole at 21.5 us, track at 78 us, at tt), and the same happens in the
-start-up bench at every corner. That is the first item to mend.
+Every transient with kit cells holds ngspice's time step near each clock edge (benches/step_cap.inc, design
+review DR-14): with it, and with Gear integration, chgtol 1e-15, trtol 4 and reltol 2e-3, whole ran to its end
+at tt and ss_cold. track runs with the default chgtol and trtol 7. Against reltol 1e-3, chgtol 1e-16 and trtol
+0.15, both settings move the phase generator's delays by at most 0.88 % at tt (phase_gen prints both).
+
+| Run (outside CI, one thread each) | Netlist | Result | CPU |
+|---|---|---|---|
+| whole at tt, every source, +0.5 FS for 21 clocks | extracted | 72 clocks, code 537, 26.3 uW | 86 min (44.6 s a clock) |
+| whole at ss_cold | extracted | 72 clocks, code 544 | 76 min (46.8 s a clock) |
+| whole at tt, default chgtol and trtol 7 | schematic | 72 clocks, code 538, 26.2 uW | 37 min (19.1 s a clock) |
+| track at tt, each DC step run on its own from power-up | schematic | code 538 in each; errors 0.025, 0.053 and 0.016 % of FS at +0.5, -0.7 and +0.7 FS; model agreement 1.11 % | 42 min for the +0.5 FS step (8.4 s a clock) |
+| startup at tt, reltol 1e-3 | schematic | 50.6 us, as at reltol 2e-3 | not timed |
+
+CI cannot hold these runs at four corners. The extracted OTA1 has 338 device instances (one per finger)
+against 25 in its schematic, which made a deck of OTA1, the DAC, the bias and the phase generator 2.4 times
+slower per time point (177 against 73 s of CPU for the same 30 us), so brelta.toml keeps the schematic
+netlists and the extracted blocks are signed off in their own configurations. On the schematic, whole needs
+about 28 s of CPU a clock during the trim (116 clocks at tt, 98 elsewhere) and track about 8.5 s a clock over
+its 588 clocks plus 8 minutes of fits. CI gives whole 100 minutes, which holds it at all four corners, and
+track 30 minutes, which holds none, so track's rows stay on the list of open items with the results above.
+
+In whole at tt, about 155 of the 440 time points of a conversion clock fall within 10 ns of the rising CLK edge
+and 175 near the falling one, where the 5 ns clock ramp drives every kit cell through a slow input edge. A sharper clock
+edge, a sparser cap and fewer cell stages per edge are the next levers on cost.
 
 ## 5. CI
 
-`.ci/run` installs numpy, scipy and pytest from PyPI (make and rsync from Debian where they are missing),
-builds everything from source, prints signoff/pending, runs `signoff run signoff/brelta.toml` and then
-`make test`. It passes with an empty HOME. CI aims at 30 minutes. The last run on a clean clone, on 8 cores,
-took 555 s and ended in SIGNOFF OPEN with 25 tests passed; it is short because whole and track stop during
-power-up (section 4) rather than at their budgets.
+`.ci/run` installs numpy, scipy, matplotlib and pytest from PyPI (make and rsync from Debian where they are
+missing), checks for every tool it calls, builds everything from source, prints signoff/pending, runs `signoff
+run` on signoff/brelta.toml, signoff/ota_fc.toml and signoff/cal_dac.toml, the kit-rule check, and then `make
+test`. It passes with an empty HOME. CI aims at 30 minutes and may not pass 120. This revision has not been timed on a clean clone yet.
