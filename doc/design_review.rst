@@ -131,7 +131,9 @@ the four corners. The findings and their state are listed below.
      - benches/offset.py prints decision_gain from offset_decision.sp, read at the comparator's firing edge 4.5
        clocks after the equaliser's release: 477 to 485 at tt, 358 to 364 at ss_hot, 569 to 580 at ss_cold and
        677 to 691 at ff_cold over 20 seeds (schematic). whole and track print x1's and the summing nodes' common
-       mode at conversion clocks 1 and 21 (section 4 of the README gives the runs).
+       mode at conversion clocks 1 and 21: at tt x1 sits 9.3 and 2.0 mV from VCMO and the summing nodes 0.06 and
+       0.85 mV from VCMI in whole (extracted), 6.0 and 1.0 mV and 0.06 and 0.79 mV in track (schematic). whole's
+       trim ended at code 537 (extracted) and 538 (schematic), and the model's search, fitted at tt, at 538.
    * - DR-10
      - Sampled rows ran at typical alone.
      - The locked offset rows list all four corners; offset_bias_point lists them too; the drift re-search
