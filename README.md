@@ -25,36 +25,42 @@ controller sets a 10-bit sub-binary M/2.5M pseudo-MOS current DAC that injects i
 The table below gives the figures of each row at the four corners of the specification: tt (1.2 V, 27 C),
 ss_hot (ss, 1.08 V, 85 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs).
 Each figure names its bench and says which netlist it ran on: schematic (estimated wire loads) or extracted
-(OTA1 and the trim DAC from their layouts, capacitance only). Runs named "CI" are `signoff run` in `.ci/run`;
-the others are `signoff sim` of the same bench outside CI, listed in section 4.
+(OTA1 and the trim DAC from their layouts, capacitance only). Unless the last column says otherwise, a figure
+is from the CI run of section 5 (`signoff run` on a clean clone); "section 4" marks runs of the same bench
+outside CI.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench, netlist |
 |---|---|---|---|---|---|---|
-| Trim time from reset release, clocks | 72 | | 72 | | 128 | whole, extracted (section 4) |
-| Trim code (distance from its ends) | 537 (486) | | 544 (479) | | >= 1 | whole, extracted (section 4) |
-| Power, every source, clock running | 26.3 uW | | | | 40 uW | whole, extracted (section 4) |
+| Trim time from reset release, clocks | 72 | 72 | 72 | 72 | 128 | whole, schematic |
+| Trim code (distance from its ends) | 538 (485) | 538 (485) | 544 (479) | 536 (487) | >= 1 | whole, schematic |
+| Power, every source, clock running | 26.2 uW | | | | 40 uW | whole, schematic |
 | DC tracking error, sinc3 windows, % of FS | 0.053 | | | | 0.5 (tt), 1.0 | track, schematic (section 4) |
 | Model against transistors, plain means over clocks 21 to 200, % of FS | 1.11 | | | | 2 | track, schematic (section 4) |
 | Residual offset, worst of 20 seeds | 52.0 uV | 60.2 uV | 52.7 uV | 34.0 uV | 150 uV | offset, schematic |
 | Decision gain of the trim, 20 seeds | 477 to 485 | 358 to 364 | 569 to 580 | 677 to 691 | | offset, schematic |
 | Trim codes, 20 seeds | 513 to 556 | 514 to 556 | 512 to 564 | 457 to 556 | 1 to 1022 | offset, schematic |
+| Untrimmed offset, 20 seeds | 40 to 768 uV | 64 to 856 uV | 4 to 661 uV | 2 to 662 uV | | offset, schematic |
+| Residual with the code trimmed at 27 C, worst of 20 seeds | 52 uV | 102 uV | 120 uV | 179 uV | | offset, schematic |
 | OTA1 DC gain | 70.5 dB | 67.4 dB | 72.8 dB | 73.1 dB | 60 dB | ota1 in signoff/ota_fc.toml, extracted |
 | OTA1 gain at the x1 peak of 0.7 FS (+-0.12 V a side) | 70.4 dB | 64.5 dB | 72.6 dB | 72.8 dB | 60 dB | ota1, schematic |
 | OTA1 input noise at 1 kHz, .noise | 90 | 103 | 77 | 75 nV/rtHz | 150 nV/rtHz | ota1, schematic |
 | Integrator 1 phase margin, differential / common mode | 80 / 95 | 82 / 95 | 81 / 98 | 78 / 96 deg | 60 / 45 deg | loop1, schematic |
 | Integrator 2 phase margin, differential / common mode | 85 / 90 | 90 / 90 | 92 / 91 | 82 / 90 deg | 60 / 45 deg | loop2, schematic |
 | Start-up, VDD at 90 % to bias and common modes settled | 50.6 us | 58.4 us | 54.5 us | 62.3 us | 100 us | startup, schematic |
-| Largest charge step, summing-node error | 0.86 mV | | 0.74 mV | | 1 mV | slew, extracted |
+| Largest charge step, summing-node error | 0.86 mV | | 0.74 mV | | 1 mV | slew, schematic |
 | Least DAC redundancy, 20 mismatch samples | 0.123 | 0.143 | 0.125 | 0.094 steps | >= 0 | cal_dac, schematic |
-| Least DAC redundancy, no mismatch | 0.157 | 0.172 | 0.210 | 0.137 steps | >= 0 | cal_dac in signoff/cal_dac.toml, extracted |
-| Model SNDR at -6 dBFS, worst of two noise seeds | 81.4 dB | 82.1 dB | 82.5 dB | 82.5 dB | 80 dB | model, schematic fits |
+| Least DAC redundancy, no mismatch | 0.157 | 0.172 | 0.210 | 0.137 steps | >= 0 | cal_dac, schematic, and in signoff/cal_dac.toml, extracted |
+| Model SNDR at -6 dBFS, worst of two noise seeds | 81.4 dB | 82.0 dB | 82.5 dB | 82.5 dB | 80 dB | model, schematic fits |
+| Comparator decision for 1 mV | 2.6 ns | 4.3 ns | 3.8 ns | 1.6 ns | 200 ns | comparator, schematic |
 | Largest error of the fitted charge gains | 0.049 % | 0.052 % | 0.063 % | 0.041 % | 1 % | model, schematic |
 | Controller bench failures / unknown outputs after reset | 0 / 0 | | | | 0 / 0 | logic (no corners) |
 | Controller flow: violations, setup / hold slack | 0, 1752 / 0.091 ns | | | | 0, >= 0 | flow (slow and fast Liberty) |
 
-Blank cells are corners that the row does not hold (power, slewing, the controller) or whole-circuit corners
-not yet run outside CI; CI's own figures for every row stand in its report (build/signoff/brelta/report.json).
-The model's stretch row (86 dB) is missed at every corner, because the ideal loop reaches 84.7 dB.
+Blank cells are corners that the row does not hold (power, slewing, the controller) or that track could not
+reach (section 4). Every figure of CI's run stands in its report (build/signoff/brelta/report.json).
+The model's stretch row (86 dB) is missed at every corner, because the ideal loop reaches 84.7 dB. A trim made at
+27 C and held drifts to 179 uV at ff_cold, beyond the 150 uV that the trim at the corner itself reaches;
+the trim is made at power-up, at the temperature of use, so this drift is reported and not held by a row.
 
 ## 2. Tools
 
@@ -136,4 +142,9 @@ edge, a sparser cap and fewer cell stages per edge are the next levers on cost.
 `.ci/run` installs numpy, scipy, matplotlib and pytest from PyPI (make and rsync from Debian where they are
 missing), checks for every tool it calls, builds everything from source, prints signoff/pending, runs `signoff
 run` on signoff/brelta.toml, signoff/ota_fc.toml and signoff/cal_dac.toml, the kit-rule check, and then `make
-test`. It passes with an empty HOME. CI aims at 30 minutes and may not pass 120. This revision has not been timed on a clean clone yet.
+test`. It passes with an empty HOME. CI aims at 30 minutes and may not pass 120. The last run, on a clean clone with an empty HOME on 8 cores, took
+4,852 s (81 minutes, 378 CPU-minutes): signoff/brelta.toml ended in SIGNOFF OPEN, with its spec group open on
+the three track rows of the open items (31 of 34 items passed, 4,005 s) and its three planted faults caught
+(750 s); signoff/ota_fc.toml and signoff/cal_dac.toml ended in SIGNOFF PASS (DRC, LVS, extraction, their rows
+and the planted layout fault); the kit-rule check found no violation, and the 159 tests passed. whole took
+about 31 s of CPU a clock at every corner and ran to its end at all four.
