@@ -129,7 +129,7 @@ CI cannot hold these runs at four corners. The extracted OTA1 has 338 device ins
 against 25 in its schematic, which made a deck of OTA1, the DAC, the bias and the phase generator 2.4 times
 slower per time point (177 against 73 s of CPU for the same 30 us), so brelta.toml keeps the schematic
 netlists and the extracted blocks are signed off in their own configurations. On the schematic, whole needs
-about 28 s of CPU a clock during the trim (116 clocks at tt, 98 elsewhere) and track about 8.5 s a clock over
+about 28 to 31 s of CPU a clock during the trim (116 clocks at tt, 98 elsewhere) and track about 8.5 s a clock over
 its 588 clocks plus 8 minutes of fits. CI gives whole 100 minutes, which holds it at all four corners, and
 track 30 minutes, which holds none, so track's rows stay on the list of open items with the results above.
 
