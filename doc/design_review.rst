@@ -168,11 +168,12 @@ the four corners. The findings and their state are listed below.
      - Runs outside CI, one thread each, all with the cap (README, section 4): whole at tt and ss_cold with the
        extracted OTA1 and DAC ran to their ends (72 clocks, codes 537 and 544, 26.3 uW at tt; 44.6 and 46.8 s of
        CPU a clock); whole at tt on the schematic with the default chgtol and trtol 7 also ran to its end
-       (code 538, 26.2 uW, 19.1 s a clock); track at tt on the schematic with those options ran each DC step to its
-       end (track_error_pct 0.053, 8.4 s a clock); the startup deck ran to its end at tt under reltol 1e-3 with
+       (code 538, 26.2 uW, 19.1 s a clock); track on the schematic with those options ran each DC step to its end at
+       all four corners (track_error_pct 0.053, 0.044, 0.028 and 0.044 at tt, ss_hot, ss_cold and ff_cold, 6.6 to
+       8.4 s a clock); the startup deck ran to its end at tt under reltol 1e-3 with
        the same settling time (50.6 us). phase_gen prints the largest kit-cell delay error of the whole and track
-       settings against the strict ones: 0.88 % for both at tt. In CI, whole and startup run at four corners;
-       track cannot finish in CI (README, section 4).
+       settings against the strict ones: 0.88 % for both at tt. In CI, whole and startup ran to their ends at all four
+       corners; track cannot finish in CI (README, section 4).
    * - DR-15
      - The bias source had no compliance, and the t = 0 operating point fell back to a transient one.
      - IBIAS comes from a bench kit pMOS mirror on its own supply, which ramps with VDD.

@@ -34,7 +34,7 @@ outside CI.
 | Trim time from reset release, clocks | 72 | 72 | 72 | 72 | 128 | whole, schematic |
 | Trim code (distance from its ends) | 538 (485) | 538 (485) | 544 (479) | 536 (487) | >= 1 | whole, schematic |
 | Power, every source, clock running | 26.2 uW | | | | 40 uW | whole, schematic |
-| DC tracking error, sinc3 windows, % of FS | 0.053 | | | | 0.5 (tt), 1.0 | track, schematic (section 4) |
+| DC tracking error, sinc3 windows, % of FS | 0.053 | 0.044 | 0.028 | 0.044 | 0.5 (tt), 1.0 | track, schematic (section 4) |
 | Model against transistors, plain means over clocks 21 to 200, % of FS | 1.11 | | | | 2 | track, schematic (section 4) |
 | Residual offset, worst of 20 seeds | 52.0 uV | 60.2 uV | 52.7 uV | 34.0 uV | 150 uV | offset, schematic |
 | Decision gain of the trim, 20 seeds | 477 to 485 | 358 to 364 | 569 to 580 | 677 to 691 | | offset, schematic |
@@ -56,8 +56,8 @@ outside CI.
 | Controller bench failures / unknown outputs after reset | 0 / 0 | | | | 0 / 0 | logic (no corners) |
 | Controller flow: violations, setup / hold slack | 0, 1752 / 0.091 ns | | | | 0, >= 0 | flow (slow and fast Liberty) |
 
-Blank cells are corners that the row does not hold (power, slewing, the controller) or that track could not
-reach (section 4). Every figure of CI's run stands in its report (build/signoff/brelta/report.json).
+Blank cells are corners that the row does not hold (power, slewing, the controller) or that were not run (the
+model's agreement outside tt). Every figure of CI's run stands in its report (build/signoff/brelta/report.json).
 The model's stretch row (86 dB) is missed at every corner, because the ideal loop reaches 84.7 dB. A trim made at
 27 C and held drifts to 179 uV at ff_cold, beyond the 150 uV that the trim at the corner itself reaches;
 the trim is made at power-up, at the temperature of use, so this drift is reported and not held by a row.
@@ -123,6 +123,9 @@ at tt and ss_cold. track runs with the default chgtol and trtol 7. Against relto
 | whole at ss_cold | extracted | 72 clocks, code 544 | 76 min (46.8 s a clock) |
 | whole at tt, default chgtol and trtol 7 | schematic | 72 clocks, code 538, 26.2 uW | 37 min (19.1 s a clock) |
 | track at tt, each DC step run on its own from power-up | schematic | code 538 in each; errors 0.025, 0.053 and 0.016 % of FS at +0.5, -0.7 and +0.7 FS; model agreement 1.11 % | 42 min for the +0.5 FS step (8.4 s a clock) |
+| track at ss_hot, the same | schematic | code 538; errors 0.015, 0.044 and 0.025 % of FS | 6.6 s a clock |
+| track at ss_cold, the same | schematic | code 544; errors 0.000, 0.028 and 0.009 % of FS | 6.8 s a clock |
+| track at ff_cold, the same | schematic | code 536; errors 0.011, 0.044 and 0.034 % of FS | 7.0 s a clock |
 | startup at tt, reltol 1e-3 | schematic | 50.6 us, as at reltol 2e-3 | not timed |
 
 CI cannot hold these runs at four corners. The extracted OTA1 has 338 device instances (one per finger)
