@@ -66,38 +66,20 @@ def deck(title, body, levels=LEVELS, controller=True, options=TRANSIENT_OPTIONS)
 
 def simulate(name, text):
     """Run one ngspice deck in the run folder; returns the log's text and the CPU seconds it took."""
-    return simulate_all({name: text})[name]
-
-
-def simulate_all(decks):
-    """Run several ngspice decks side by side, one thread each; returns each one's log text and CPU seconds."""
     folder = environment()["folder"]
-    running = {}
-    for name, text in decks.items():
-        path = folder / f"{name}.sp"
-        path.write_text(text)
-        stream = open(folder / f"{name}.log", "w")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        running[process.pid] = (name, stream)
-
-    # wait4 gives each run's own CPU time, which does not depend on how many share the cores
-    results, problems = {}, []
-    while running:
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        name, stream = running.pop(pid)
-        stream.close()
-        log = folder / f"{name}.log"
-        output = log.read_text(errors="replace")
-        failures = [line.strip() for line in FAILURES.findall(output)]
-        code = os.waitstatus_to_exitcode(status)
-        if code != 0 or failures:
-            problems.append(f"ngspice failed in {name} (exit {code}): {failures[:2]}; see {log}")
-        results[name] = (output, usage.ru_utime + usage.ru_stime)
-    if problems:
-        raise BenchError("; ".join(problems))
-    return results
+        # wait4 gives the run's own CPU time, which does not depend on how many runs share the cores
+        _, status, usage = os.wait4(process.pid, 0)
+    output = log.read_text(errors="replace")
+    failures = [line.strip() for line in FAILURES.findall(output)]
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0 or failures:
+        raise BenchError(f"ngspice failed in {name} (exit {code}): {failures[:2]}; see {log}")
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def report(figures):

@@ -98,6 +98,13 @@ def waveform(events, initial, vdd, edge=5e-9):
     return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
 
 
+def transient_control(stop, nodes, record):
+    """The .tran line and control block of a clocked fit run that writes the given nodes to a record."""
+    voltages = " ".join(f"v({node})" for node in nodes)
+    return [f".tran 20n {stop:.12g} 0 100n", ".control", "set strict_errorhandling", "optran 1 1 1 0 10u 0",
+            "save " + voltages, "run", f"wrdata {record} " + voltages, ".endc"]
+
+
 def control_cap(times):
     """A source on its own resistor with breakpoints through each control edge and the 15 ns after it.
 
@@ -150,14 +157,7 @@ def charge_body(vdd, low):
                      f"{step:.12g} {vdd / 2 + sign * half[0]:.6g} {step + 100e-9:.12g} {vdd / 2 + sign * half[1]:.6g})")
 
     stop = rising(plan["last_clock"] + 1) + 50e-9
-    lines += [f".tran 20n {stop:.12g} 0 100n",
-              ".control",
-              "set strict_errorhandling",
-              "optran 1 1 1 0 10u 0",
-              "save " + " ".join(f"v({CHARGE_NODES.get(name, name)})" for name in CHARGE_NAMES),
-              "run",
-              "wrdata model_charge.txt " + " ".join(f"v({CHARGE_NODES.get(name, name)})" for name in CHARGE_NAMES),
-              ".endc"]
+    lines += transient_control(stop, [CHARGE_NODES.get(name, name) for name in CHARGE_NAMES], "model_charge.txt")
     return "\n".join(lines)
 
 
@@ -322,13 +322,7 @@ def residual(code, ota_offset, weights):
 
 def read_sweep(path):
     """Differential output and input of an OTA held by its servo, swept out from rest."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no swing sweep")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
+    table = measure.load_table(path, "swing sweep")
     if table.shape[1] != 4 or table.shape[0] < 5 or not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: not a swing sweep")
     return table[:, 1], table[:, 3]
@@ -510,14 +504,7 @@ def comparator_body():
         points += [(time, STAIR_START + (edge - 1) * STAIR_STEP), (time + 5e-9, STAIR_START + edge * STAIR_STEP)]
     stop = rising(STAIR_EDGES - 1) + PERIOD / 2
     lines = ["vdiff diff 0 pwl(" + " ".join(f"{time:.12g} {value:.9g}" for time, value in points) + ")"]
-    lines += [f".tran 20n {stop:.12g} 0 100n",
-              ".control",
-              "set strict_errorhandling",
-              "optran 1 1 1 0 10u 0",
-              "save " + " ".join(f"v({name})" for name in COMPARATOR_NAMES),
-              "run",
-              "wrdata model_comparator.txt " + " ".join(f"v({name})" for name in COMPARATOR_NAMES),
-              ".endc"]
+    lines += transient_control(stop, COMPARATOR_NAMES, "model_comparator.txt")
     return "\n".join(lines)
 
 

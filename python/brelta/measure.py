@@ -15,15 +15,20 @@ class MeasureError(ValueError):
 # ----------------------------------------------------------------------------
 # records
 # ----------------------------------------------------------------------------
-def read_columns(path, names):
-    """ngspice wrdata output as {name: column}; wrdata repeats the time before every vector."""
+def load_table(path, what="record"):
+    """A text table of numbers; a missing or unreadable file fails."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such record")
+        raise MeasureError(f"{path}: no such {what}")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable ({error})") from None
+
+
+def read_columns(path, names):
+    """ngspice wrdata output as {name: column}; wrdata repeats the time before every vector."""
+    table = load_table(path)
     if table.shape[0] == 0 or table.shape[1] != 2 * len(names):
         raise MeasureError(f"{path}: {table.shape[1]} columns, expected {2 * len(names)} for {names}")
     if not np.all(np.isfinite(table)):
