@@ -9,11 +9,11 @@ PYTHON      ?= python3
 XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 KIT_CELLS   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
-CELLS       := $(basename $(notdir $(wildcard cells/*.spice)))
-SCHEMATICS  := $(CELLS:%=xschem/%.sch)
+CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
+RAW         := $(CELLS:%=build/xschem/raw/%.spice)
 
-.PHONY: all schematics netlists synth flow main signoff test deps clean
+.PHONY: all netlists synth flow main signoff test deps clean
 
 all: netlists synth layout
 
@@ -21,21 +21,23 @@ include layout/layout.mk
 include tools/plots.mk
 
 # ----------------------------------------------------------------------------
-# leaf schematics
+# leaf cells
 # ----------------------------------------------------------------------------
-schematics: $(SCHEMATICS)
-
-xschem/%.sch: cells/%.spice tools/netlist_to_schematic.py
-	$(PYTHON) tools/netlist_to_schematic.py $< --out xschem
-
+# The drawn schematics are the sources. xschem's netlist is the one that the layouts are matched with; the
+# simulated one adds the estimated wire loads.
 netlists: $(NETLISTS)
 
+.SECONDARY: $(RAW)
+
 # xschem needs its own folder in HOME, and one undo buffer in memory when runs overlap
-build/xschem/%.spice: xschem/%.sch
-	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+build/xschem/raw/%.spice: xschem/%.sch xschem/lv_nmos.sym xschem/lv_pmos.sym
+	@mkdir -p build/xschem/raw "$${HOME:-/tmp}/.xschem"
 	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
-	    -o $(CURDIR)/build/xschem -N $*.spice $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1
+	    -o $(CURDIR)/build/xschem/raw -N $*.spice $*.sch > $(CURDIR)/build/xschem/raw/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+build/xschem/%.spice: build/xschem/raw/%.spice tools/wire_loads.py
+	$(PYTHON) tools/wire_loads.py $< --out $@
 
 # ----------------------------------------------------------------------------
 # controller
@@ -68,7 +70,7 @@ flow: rtl/cal_ctrl.sv
 # whole-circuit benches and the model at typical, one thread each, without CI's budgets on their run time
 main: deps all
 	sed -e 's/^name = "brelta"/name = "brelta_main"/' -e 's/^minutes = 100$$/minutes = 240/' \
-	    -e 's/^minutes = 30$$/minutes = 240/' signoff/brelta.toml > build/main.toml
+	    -e 's/^minutes = 110$$/minutes = 240/' signoff/brelta.toml > build/main.toml
 	signoff sim -j 3 --out build/signoff/main build/main.toml whole track model --corner tt
 
 signoff: all

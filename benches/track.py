@@ -4,6 +4,7 @@
 # ============================================================================
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -19,60 +20,128 @@ LAST_CLOCKS = 118  # window at the end of each later step
 NAMES = ["clk", "rst_n", "bs", "cal_done"] + [f"code{bit}" for bit in range(9, -1, -1)]
 PROBES = ["x1p", "x1n", "sump", "sumn", "vcmo", "vcmi"]
 
+# The first step and the two later ones run as two transients side by side, each after its own trim, so that
+# the bench takes about 380 clocks of time instead of 590.
+RUNS = {"track_first": STEPS[:1], "track_later": STEPS[1:]}
 
-def run():
-    corner = bench.environment()
+
+def ends(steps):
+    """The end of each step, after the expected end of the trim; the windows are placed on the measured one."""
+    times, time = [], bench.RELEASE + bench.TRIM_CLOCKS * bench.PERIOD
+    for _, clocks in steps:
+        time += clocks * bench.PERIOD
+        times.append(time)
+    return times
+
+
+def transient(name, steps, corner):
+    """One run of track.sp through the given steps; returns its sampled conversion clocks and CPU seconds."""
     vdd = corner["vdd"]
-
-    # the steps follow the expected end of the trim; the windows are placed on the measured one
-    start = bench.RELEASE + bench.TRIM_CLOCKS * bench.PERIOD
-    step2 = start + STEPS[0][1] * bench.PERIOD
-    step3 = step2 + STEPS[1][1] * bench.PERIOD
-    stop = step3 + (STEPS[2][1] + 2) * bench.PERIOD
-    values = {"rst_release": bench.RELEASE, "stop_time": stop, "step_time2": step2, "step_time3": step3,
-              "clock_start": bench.CLOCK_START}
-    values |= {f"input{index + 1}": level * FULL_SCALE for index, (level, _) in enumerate(STEPS)}
+    times = ends(steps)
+    levels = [level for level, _ in steps] + [steps[-1][0]] * (3 - len(steps))
+    # the PWL needs its change times in order, so a step that is not used changes after the end
+    changes = (times[:-1] + [times[-1] + 1.5e-6, times[-1] + 3e-6])[:2]
+    values = {"rst_release": bench.RELEASE, "stop_time": times[-1] + 2 * bench.PERIOD,
+              "step_time2": changes[0], "step_time3": changes[1], "clock_start": bench.CLOCK_START}
+    values |= {f"input{index + 1}": level * FULL_SCALE for index, level in enumerate(levels)}
     body = bench.stimulus(["supplies.sp", "step_cap.inc", "ramp_cap.inc", "track.sp"], values)
-    link = corner["folder"] / "cal_ctrl.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    os.symlink(bench.ROOT / "build/cosim/cal_ctrl.vvp", link)
-    # hundreds of conversion clocks run with looser step control than whole (phase_gen prints its delay error)
-    body = body.replace(bench.TRANSIENT_OPTIONS, bench.TRACK_OPTIONS)
-    _, seconds = bench.simulate("track", bench.deck(f"tracking at {corner['corner']}", body, controller=False,
-                                                    levels=bench.LEVELS[:3], options=bench.TRACK_OPTIONS))
-    record = measure.read_columns(corner["folder"] / "track.txt", NAMES + PROBES)
-    time = record["time"]
+    body = body.replace(bench.TRANSIENT_OPTIONS, bench.TRACK_OPTIONS).replace("track.txt", f"{name}.txt")
+    title = f"tracking at {corner['corner']}, " + ", ".join(f"{level:+.1f} FS" for level, _ in steps)
+    _, seconds = bench.simulate(name, bench.deck(title, body, controller=False, levels=bench.LEVELS[:3],
+                                                 options=bench.TRACK_OPTIONS))
 
+    record = measure.read_columns(corner["folder"] / f"{name}.txt", NAMES + PROBES)
+    time = record["time"]
     release = measure.first_crossing(time, record["rst_n"], vdd / 2)
     done = measure.first_crossing(time, record["cal_done"], vdd / 2, after=release)
     rising = measure.crossings(time, record["clk"], vdd / 2)
     instants = rising[rising > done]
-    bits = measure.sample_bits(time, record["bs"], instants, vdd / 2)
+    return {
+        "record": record, "instants": instants, "times": times, "seconds": seconds,
+        "bits": measure.sample_bits(time, record["bs"], instants, vdd / 2),
+        "code": measure.read_code(time, record, done + 2 * bench.PERIOD, vdd / 2),
+        "clocks": (time[-1] - bench.CLOCK_START) / bench.PERIOD,
+    }
 
-    # windows: conversion clocks 21 to 200 of the first step, the last 118 of each later one
-    windows = [(bits[FIRST_WINDOW[0] - 1:FIRST_WINDOW[1]], STEPS[0][0])]
-    for (level, _), end in zip(STEPS[1:], (step3, stop - 2 * bench.PERIOD)):
-        inside = instants <= end
-        last = int(np.count_nonzero(inside))
+
+def later_windows(run, steps):
+    """The last LAST_CLOCKS conversion clocks of each step."""
+    windows = []
+    for (level, _), end in zip(steps, run["times"]):
+        last = int(np.count_nonzero(run["instants"] <= end))
         if last < LAST_CLOCKS:
             raise measure.MeasureError(f"the step to {level} FS holds only {last} clocks")
-        windows.append((bits[last - LAST_CLOCKS:last], level))
-    errors = [abs(measure.sinc3_mean(window) - level) * 100 for window, level in windows]
-    figures = {"track_error_pct": measure.tracking_error_pct(windows), "final_code": measure.read_code(time, record, done + 2 * bench.PERIOD, vdd / 2)}
-    for (level, _), error, (window, _) in zip(STEPS, errors, windows):
-        name = f"{'plus' if level > 0 else 'minus'}_{abs(level) * 10:.0f}"
-        figures[f"error_{name}_pct"] = error
-        figures[f"mean_{name}"] = measure.sinc3_mean(window)
+        windows.append((run["bits"][last - LAST_CLOCKS:last], level))
+    return windows
+
+
+def circuit(path):
+    """A netlist's lines, less the title that names the bench."""
+    return [line for line in path.read_text(errors="replace").splitlines() if not line.startswith("* The cells of bench")]
+
+
+def model_fit(corner):
+    """The model bench's fit at this corner when it ran on the same cells and header, else a fit of our own.
+
+    The fit takes about 8 CPU-minutes and signoff runs the model bench before track, so its result is reused.
+    """
+    folder = corner["folder"]
+    shared = folder.parents[1] / "model" / folder.name
+    same = all((shared / name).is_file() and circuit(shared / name) == circuit(folder / name)
+               for name in (corner["netlist"].name, corner["header"].name))
+    table = shared / "model_parameters.txt"
+    if same and table.is_file():
+        parameters = {}
+        for line in table.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            try:
+                parameters[name] = float(value) if equals else None
+            except ValueError:
+                parameters[name] = None
+            if parameters[name] is None:
+                raise measure.MeasureError(f"{table}: unreadable line '{line}'")
+        return parameters, str(table)
+    parameters, _ = fit.corner_fit()
+    return parameters, "own fit"
+
+
+def name_of(level):
+    return f"{'plus' if level > 0 else 'minus'}_{abs(level) * 10:.0f}"
+
+
+def run():
+    corner = bench.environment()
+    link = corner["folder"] / "cal_ctrl.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    os.symlink(bench.ROOT / "build/cosim/cal_ctrl.vvp", link)
+
+    with ThreadPoolExecutor(len(RUNS)) as pool:
+        pending = {name: pool.submit(transient, name, steps, corner) for name, steps in RUNS.items()}
+        runs = {name: future.result() for name, future in pending.items()}
+    first, later = runs["track_first"], runs["track_later"]
+
+    # windows: conversion clocks 21 to 200 of the first step, the last 118 of each later one
+    windows = [(first["bits"][FIRST_WINDOW[0] - 1:FIRST_WINDOW[1]], STEPS[0][0])]
+    windows += later_windows(later, RUNS["track_later"])
+    figures = {"track_error_pct": measure.tracking_error_pct(windows)}
+    for bits, level in windows:
+        figures[f"error_{name_of(level)}_pct"] = abs(measure.sinc3_mean(bits) - level) * 100
+        figures[f"mean_{name_of(level)}"] = measure.sinc3_mean(bits)
     figures["plain_mean_first"] = measure.plain_mean(windows[0][0])
-    figures |= bench.common_modes(time, record, instants[[0, 20]], (1, 21))
-    figures["seconds_per_clock"] = seconds / ((time[-1] - bench.CLOCK_START) / bench.PERIOD)
+    figures["final_code"] = first["code"]
+    figures["final_code_later"] = later["code"]
+    figures |= bench.common_modes(first["record"]["time"], first["record"], first["instants"][[0, 20]], (1, 21))
+    for name, result in runs.items():
+        figures[f"seconds_per_clock_{name.removeprefix('track_')}"] = result["seconds"] / result["clocks"]
+    figures["cpu_minutes"] = sum(result["seconds"] for result in runs.values()) / 60
 
     # the model, fitted at this corner, from reset on the first step with the transistors' trim code and no noise
-    parameters, _ = fit.corner_fit()
-    model_bits = model.agreement_bits(parameters, code=figures["final_code"], inputs=STEPS[0][0],
-                                      clocks=STEPS[0][1], folder=corner["folder"] / "agreement")
-    return figures | model.agreement(model_bits, bits[:STEPS[0][1]])
+    parameters, source = model_fit(corner)
+    print(f"model parameters: {source}")
+    model_bits = model.agreement_bits(parameters, code=first["code"], inputs=STEPS[0][0], clocks=STEPS[0][1],
+                                      folder=corner["folder"] / "agreement")
+    return figures | model.agreement(model_bits, first["bits"][:STEPS[0][1]])
 
 
 if __name__ == "__main__":

@@ -200,8 +200,8 @@ because a branch averages five units.
 Each block's shortest bench ran once outside CI at the crossings that the ranges allow: ss at 1.32 V and
 -40 C (wcs passives), ff at 1.08 V and 85 C (bcs passives), and at 1.2 V and 27 C ss MOS with bcs passives and
 ff MOS with wcs passives. The runs were `signoff sim` of ota1, bias, loop1, loop2, comparator, cal_dac and
-phase_gen on the schematic netlists, with the four crossings added as corners of a copy of the configuration.
-The results are listed below.
+phase_gen on the schematic netlists, with the four crossings added as corners of a copy of the configuration,
+and then of slew, the slewing deck of sc_int1. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -252,9 +252,16 @@ The results are listed below.
      - no operating point
      - 0.0002
      - no operating point
+   * - Summing-node error after the largest charge step (mV)
+     - 0.79
+     - 0.64
+     - 0.91
+     - 0.68
 
 Every figure that was measured meets its row. The bias and loop1 decks found no operating point with ff MOS at
 1.08 V, 85 C and at 1.2 V, 27 C with wcs passives: Newton's first iterates threw the bias resistors past their
 model's voltage range, which points to the starting values (written between tt and ss_cold) rather than the
-circuit, since the same blocks converge inside the ota1 and loop2 decks there. Both cases are listed as open
-items.
+circuit, since the same blocks converge inside the ota1 and loop2 decks there. With KLU in place of the default
+solver, the bias deck converges at both to the same point within a microvolt, while loop1 still finds none
+with KLU, a 1e13 ohm shunt on every node, 200 stepping steps or no starting values at all. Both cases stay
+listed as open items.

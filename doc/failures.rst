@@ -191,6 +191,25 @@ runs at tt unless a corner is named.
     the record reader rejected them as time not increasing. It now keeps the last value at a repeated instant
     and still fails on time going back.
 
+6.6 track too long for CI
+    track ran its 588 clocks as one transient of about 83 CPU-minutes a corner, which CI could not hold
+    beside whole. Neither trtol (7 or 12), itl4 (10 to 100), abstol (1e-11) nor vntol (1e-5) changed its
+    time points or iterations at tt, and a sparser step cap took out 10 % of the points but none of the CPU
+    time, because PSP103's evaluations take 80 % of it and fall in the clock edges' transitions. track now
+    runs its first DC step and the two later ones as two transients side by side, each after its own trim,
+    and takes the model bench's fit at its corner when both ran on the same cells.
+
+6.7 Default charge tolerance in whole
+    whole with the default chgtol and trtol 7, which track uses, ran to its end at tt at 19 s of CPU a clock,
+    but stopped at ff_cold with the time step too small 3 ns into the rising CLK edge of the 44th clock, inside
+    the capped window. whole keeps chgtol 1e-15 and trtol 4.
+
+6.8 No operating point at the fast crossings
+    At ff, 1.08 V, 85 C and with ff MOS and wcs passives, the bias and loop1 decks found no operating point:
+    gmin and source stepping failed with the default solver. With KLU the bias deck converges at both to the
+    same point within microvolts; loop1 still fails with KLU, rshunt 1e13 or 200 stepping steps. Its starting
+    values lie between tt and ss at -40 C, far from the fast corner's VBN of 0.24 V.
+
 7. Layout
 ---------
 
@@ -291,3 +310,25 @@ runs at tt unless a corner is named.
     The trim DAC's ladder comments give the forward inversion factor of units that run in triode, which the
     table's ID / (I0 W/L) reads 3 to 5 times low. The table lists them beyond a factor of 3; their forward
     factor, taken from gm + gds + gmb, agrees with the comments within 0.8 to 1.2, so the sizes stand.
+
+11. Drawn schematics
+--------------------
+
+11.1 Nets named by xschem
+    A wire's own label does not name its net in the netlist, so an unlabelled inner net came out as netN and
+    broke the benches and starting values that address internal nodes by name (xdac.sump). Every inner net
+    carries a net label.
+
+11.2 Device order and the mismatch draw
+    xschem writes the devices in the order of the file, and the mismatch samples are drawn in netlist order,
+    so a redrawn cell would have changed every seed's draw. The device lines keep the order of the netlists
+    they replace, which gives the same netlists device for device.
+
+11.3 Capacitor labels
+    With sizes written as 26u, the kit's cap_cmim symbol could not evaluate its capacitance and printed its
+    whole formula across the neighbouring parts. Sizes are written as 26e-6.
+
+11.4 Inversion factor over the lower pin
+    The info text of the project's MOS symbols sat under each device and crossed the wire leaving its lower
+    pin. It now sits beside the device, under the model name.
+

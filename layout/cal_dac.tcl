@@ -6,7 +6,7 @@ source [file join $here rows.tcl]
 
 set ports {D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 IREF OUTP OUTN VDD VSS}
 set output [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
-rows::read_netlist [file join $here .. cells cal_dac.spice]
+rows::read_netlist [file join $here .. build xschem raw cal_dac.spice]
 rows::start cal_dac
 
 proc alternate {source drain fingers} {

@@ -15,7 +15,7 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/ota1_neighbours.spice
 
 # The generators take their sizes from the cells. Magic ends with status 0
 # after a Tcl error, so the log is searched and the GDS must be new.
-build/layout/%_magic.gds: layout/%.tcl layout/rows.tcl cells/%.spice
+build/layout/%_magic.gds: layout/%.tcl layout/rows.tcl build/xschem/raw/%.spice
 	@mkdir -p build/layout
 	rm -f $@
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null

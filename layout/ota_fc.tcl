@@ -6,7 +6,7 @@ source [file join $here rows.tcl]
 
 set ports {INP INN OUTP OUTN VCMO CMC INJP INJN VBP VBPC VBNC VBN PH1 PH1B PH2 PH2B VDD VSS}
 set output [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
-rows::read_netlist [file join $here .. cells ota_fc.spice]
+rows::read_netlist [file join $here .. build xschem raw ota_fc.spice]
 rows::start ota_fc
 
 # count nets, of which share are b and the rest a, with the b evenly spread

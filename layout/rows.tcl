@@ -15,7 +15,7 @@ namespace eval rows {
 # ----------------------------------------------------------------------------
 # schematic sizes
 # ----------------------------------------------------------------------------
-# Sizes come from the hand-written subcircuit, so that the layout follows it
+# Sizes come from the netlist of the drawn schematic, so that the layout follows it
 # or stops with an error where the arrangement no longer fits.
 proc rows::read_netlist {path} {
     variable devices

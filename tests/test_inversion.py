@@ -96,6 +96,32 @@ def test_a_bad_cell_fails(name, message):
         inversion.read_cell(CASES / f"{name}.spice")
 
 
+def test_drawn_cell_devices_and_their_info():
+    cell, devices = inversion.read_schematic(CASES / "if_drawn.sch")
+    assert cell == "if_drawn"
+    by_name = {device.name: device for device in devices}
+    assert list(by_name) == ["XMtail", "XM1", "XMs", "XSw"]
+    assert (by_name["XM1"].kind, by_name["XM1"].width, by_name["XM1"].length) == ("pmos", pytest.approx(20e-6),
+                                                                                   pytest.approx(1e-6))
+    assert (by_name["XMtail"].design, by_name["XMtail"].compared) == (2.0, True)
+    assert (by_name["XSw"].design, by_name["XSw"].condition, by_name["XSw"].compared) == (0.5, "on", False)
+
+
+def test_drawn_cell_without_info_fails():
+    with pytest.raises(inversion.InversionError, match="no info"):
+        inversion.read_schematic(CASES / "if_no_info.sch")
+
+
+def test_source_prefers_the_drawing(tmp_path):
+    assert len(inversion.read_source(CASES, "if_drawn")[1]) == 4
+    assert len(inversion.read_source(CASES, "if_pair")[1]) == 6
+    (tmp_path / "if_pair.spice").write_text((CASES / "if_pair.spice").read_text())
+    (tmp_path / "if_pair.sch").write_text((CASES / "if_drawn.sch").read_text())
+    assert len(inversion.read_source(tmp_path, "if_pair")[1]) == 4
+    with pytest.raises(inversion.InversionError, match="no such cell"):
+        inversion.read_source(tmp_path, "missing")
+
+
 def test_deck_instances_are_top_level_only():
     assert inversion.deck_instances(CASES / "if_deck.sp", ["if_pair"]) == {"xdut": "if_pair"}
 

@@ -129,6 +129,45 @@ def read_cell(path):
     return cell, devices
 
 
+INSTANCE = re.compile(r"^C \{(?:\S+/)?(?P<symbol>\S+)\.sym\} \S+ \S+ \S+ \S+ \{(?P<attributes>.*)\}\s*$")
+ATTRIBUTE = re.compile(r'(\w+)=("[^"]*"|\S+)')
+SYMBOLS = {"lv_nmos": "nmos", "lv_pmos": "pmos"}
+
+
+def read_schematic(path):
+    """Name and MOS devices of a drawn leaf cell, with the design IF from each device's info attribute."""
+    path = Path(path)
+    if not path.is_file():
+        raise InversionError(f"{path}: no such schematic")
+    devices = []
+    for line in path.read_text().splitlines():
+        match = INSTANCE.match(line)
+        if not match or match["symbol"] not in SYMBOLS:
+            continue
+        attributes = {key: value.strip('"') for key, value in ATTRIBUTE.findall(match["attributes"])}
+        name = attributes.get("spiceprefix", "") + attributes.get("name", "")
+        where = f"{path.name}: {name or line[:40]}"
+        if "w" not in attributes or "l" not in attributes or not name:
+            raise InversionError(f"{where}: no name, w or l")
+        if spice_number(attributes.get("m", "1")) != 1:
+            raise InversionError(f"{where}: m={attributes['m']} is not read")
+        if not attributes.get("info", "").strip():
+            raise InversionError(f"{where}: no info with its inversion factor")
+        design, condition, compared = parse_comment(attributes["info"].strip(), where)
+        devices.append(Device(path.stem, name, SYMBOLS[match["symbol"]], spice_number(attributes["w"]),
+                              spice_number(attributes["l"]), design, condition, compared))
+    if not devices:
+        raise InversionError(f"{path}: no MOS device")
+    return path.stem, devices
+
+
+def read_source(folder, cell):
+    """A leaf cell's devices from its drawn schematic, or from its netlist where no schematic is given."""
+    folder = Path(folder)
+    schematic = folder / f"{cell}.sch"
+    return read_schematic(schematic) if schematic.is_file() else read_cell(folder / f"{cell}.spice")
+
+
 def deck_instances(path, cells):
     """Top-level instances of the given cells in a deck, as {instance: cell}."""
     instances, depth = {}, 0
@@ -370,13 +409,13 @@ def sweep_deck(record):
     return "\n".join(lines) + "\n"
 
 
-def operating_point_deck(bench, cells, cell_dir="cells"):
+def operating_point_deck(bench, cells, cell_dir="xschem"):
     """The bench's circuit with a control block that prints every tabled device's parameters."""
     bench = Path(bench)
     if not bench.is_file():
         raise InversionError(f"{bench}: no such bench")
     text = bench.read_text().splitlines()
-    devices_by_cell = {cell: read_cell(Path(cell_dir) / f"{cell}.spice")[1] for cell in cells}
+    devices_by_cell = {cell: read_source(cell_dir, cell)[1] for cell in cells}
     circuit = []
     for line in text:
         if line.strip().lower().startswith(".control"):
@@ -437,7 +476,7 @@ def print_fits(fits):
 def command_table(arguments):
     points, temp_c = read_operating_point(arguments.log)
     current, fits = technology_current(arguments.sweep, temp_c)
-    devices_by_cell = dict(read_cell(Path(arguments.cell_dir) / f"{cell}.spice") for cell in arguments.cells)
+    devices_by_cell = dict(read_source(arguments.cell_dir, cell) for cell in arguments.cells)
     instances = deck_instances(arguments.deck, arguments.cells)
     missing = set(arguments.cells) - set(instances.values())
     if missing:
@@ -475,7 +514,7 @@ def main(argv=None):
     table = commands.choices["table"]
     table.add_argument("--log", required=True, help="ngspice log with the printed device parameters")
     table.add_argument("--deck", required=True, help="deck that made the log")
-    table.add_argument("--cell-dir", default="cells")
+    table.add_argument("--cell-dir", default="xschem")
     table.add_argument("--csv")
     table.add_argument("cells", nargs="+")
 

@@ -1,18 +1,20 @@
 # ============================================================================
-# plots.mk  inversion-factor table, datasheet plots and layout images
+# plots.mk  inversion factors, power by block, datasheet plots
 # ============================================================================
 PLOT_PYTHON   ?= $(or $(PYTHON),python3)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PLOT_RUN      ?= build/signoff/brelta
 OTA1_RUN      ?= $(PLOT_RUN)
 MODEL_BITS    ?= $(PLOT_RUN)/spec/model/tt/model_bitstream_bits.txt
+# signoff folders of track runs that kept a record of each DC step; without them the plot reads track's figures
+TRACK_RECORDS ?=
 INVERSION     := build/plots/inversion
 IF_CELLS      := bias_mirror ota_fc ota_fc_quarter cal_dac
 FLOW_GDS      := build/flow/results/ihp-sg13g2/cal_ctrl/base/6_final.gds
 RUN_PLOTS     := ota1_gain_swing offset_residual dc_transfer model_spectrum
 LAYOUT_PLOTS  := ota_fc_layout cal_dac_layout cal_ctrl_layout
 
-.PHONY: inversion plots plots-layout $(RUN_PLOTS:%=doc/plots/%.png)
+.PHONY: inversion power plots plots-layout $(RUN_PLOTS:%=doc/plots/%.png)
 
 # ----------------------------------------------------------------------------
 # inversion factors at tt
@@ -21,7 +23,7 @@ LAYOUT_PLOTS  := ota_fc_layout cal_dac_layout cal_ctrl_layout
 inversion: build/plots/inversion.txt
 
 build/plots/inversion.txt: tools/inversion.py benches/bias.sp benches/nodesets.inc signoff/brelta.toml \
-                           $(IF_CELLS:%=cells/%.spice) $(IF_CELLS:%=build/xschem/%.spice)
+                           $(IF_CELLS:%=xschem/%.sch) $(IF_CELLS:%=build/xschem/%.spice)
 	$(PLOT_PYTHON) tools/inversion.py decks --out $(INVERSION) $(IF_CELLS)
 	signoff sim -j 1 --schematic --out $(INVERSION)/signoff $(INVERSION)/inversion.toml \
 	    inversion_sweep inversion_op --corner tt
@@ -30,6 +32,22 @@ build/plots/inversion.txt: tools/inversion.py benches/bias.sp benches/nodesets.i
 	    --log $(INVERSION)/signoff/spec/inversion_op/tt/run.log --csv build/plots/inversion.csv $(IF_CELLS) > $@.part
 	mv $@.part $@
 	cat $@
+
+# ----------------------------------------------------------------------------
+# power by block at tt
+# ----------------------------------------------------------------------------
+# The power bench runs from a copy of the configuration, with the bench added where brelta.toml lacks it.
+power: netlists build/cosim/cal_ctrl.vvp build/power.toml
+	signoff sim -j 1 --out build/power build/power.toml power --corner tt
+
+build/power.toml: signoff/brelta.toml tools/plots.mk
+	@mkdir -p build
+	sed -e 's/^name = "brelta"/name = "brelta_power"/' signoff/brelta.toml > $@.part
+	grep -q '^command = "python3 benches/power.py"' $@.part || { \
+	    printf '\n[[bench]]\nname = "power"\ncommand = "python3 benches/power.py"\n' >> $@.part && \
+	    grep '^cells = ' signoff/brelta.toml | sed 's/^cells/cell/' >> $@.part && \
+	    printf 'minutes = 40\n' >> $@.part; }
+	mv $@.part $@
 
 # ----------------------------------------------------------------------------
 # plots from sign-off runs
@@ -41,10 +59,10 @@ doc/plots/ota1_gain_swing.png:
 	$(PLOT_PYTHON) tools/plots.py gain-swing --run $(OTA1_RUN) --out $@
 
 doc/plots/offset_residual.png:
-	$(PLOT_PYTHON) tools/plots.py offset --run $(PLOT_RUN) --out $@
+	$(PLOT_PYTHON) tools/plots.py offset --drift --run $(PLOT_RUN) --out $@
 
 doc/plots/dc_transfer.png:
-	$(PLOT_PYTHON) tools/plots.py transfer --run $(PLOT_RUN) --out $@
+	$(PLOT_PYTHON) tools/plots.py transfer $(if $(TRACK_RECORDS),--records $(TRACK_RECORDS),--run $(PLOT_RUN)) --out $@
 
 doc/plots/model_spectrum.png:
 	$(PLOT_PYTHON) tools/plots.py spectrum --bits $(MODEL_BITS) --out $@

@@ -3,6 +3,7 @@
 # plots.py  datasheet plots from sign-off runs, model and layouts
 # ============================================================================
 import argparse
+import csv
 import math
 import re
 import sys
@@ -27,12 +28,13 @@ POINT = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<seed>\d+))?$")
 # gain_Nmv_db for +N mV where neither is printed; gain_db is the point at rest
 SWING_GAIN = re.compile(r"^gain_(?P<mv>\d+)mv(?:_(?P<side>high|low))?_db$")
 HELD_ERROR_MV = 1.0
-# track: mean_plus_5 is the bitstream mean at +0.5 FS
+# track: mean_plus_5 is the bitstream mean at +0.5 FS, and track_plus_5.txt the record of a run of that step alone
 TRACK_MEAN = re.compile(r"^mean_(?P<sign>plus|minus)_(?P<tenths>\d+)$")
+STEP_RECORD = re.compile(r"^track_(?P<sign>plus|minus)_(?P<tenths>\d+)\.txt$")
 
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
-MAX_PNG_BYTES = 150_000
+MAX_PNG_BYTES = 100_000
 
 # layer, name, colour, hollow
 LAYERS = [((31, 0), "NWell", 0x9a9a9a, True), ((1, 0), "Activ", 0x00b000, False), ((5, 0), "GatPoly", 0xd00000, False),
@@ -97,9 +99,9 @@ def figure_of(figures, name, folder):
     return value
 
 
-def read_limits(config, figure):
-    """[(row, 'min' or 'max', value, stretch)] of the rows that judge a figure, through the includes."""
-    rows, queue, seen = [], [Path(config)], set()
+def read_configuration(config):
+    """The tables of a configuration and of every file that it includes."""
+    tables, queue, seen = [], [Path(config)], set()
     while queue:
         path = queue.pop()
         if not path.is_file():
@@ -113,11 +115,25 @@ def read_limits(config, figure):
             raise PlotError(f"{path}: {error}") from None
         includes = data.get("include", [])
         queue += [ROOT / name for name in ([includes] if isinstance(includes, str) else includes)]
+        tables.append(data)
+    return tables
+
+
+def read_limits(config, figure):
+    """[(row, 'min' or 'max', value, stretch)] of the rows that judge a figure, through the includes."""
+    rows = []
+    for data in read_configuration(config):
         for row in data.get("spec", []):
             if row.get("figure") == figure:
                 rows += [(row["name"], bound, row[bound], bool(row.get("stretch"))) for bound in ("min", "max")
                          if bound in row]
     return rows
+
+
+def read_supplies(config):
+    """{corner: VDD} of a configuration, through the includes."""
+    return {corner["name"]: float(corner["vdd"]) for data in read_configuration(config)
+            for corner in data.get("corner", [])}
 
 
 # ----------------------------------------------------------------------------
@@ -174,6 +190,50 @@ def transfer(points):
     return curves
 
 
+def step_level(match):
+    return int(match["tenths"]) / 10 * (1 if match["sign"] == "plus" else -1)
+
+
+def step_transfer(folder, vdd):
+    """[(input FS, sinc3 mean)] from the records of a track run in which each DC step ran on its own from
+    power-up, with the windows of the track bench: conversion clocks 21 to 200 of its first step, the last
+    clocks of each other one."""
+    # the measurements need scipy, which KLayout's Python lacks
+    sys.path.insert(0, str(ROOT / "benches"))
+    import track
+    from brelta import measure
+
+    records = sorted((path for path in Path(folder).glob("track_*.txt") if STEP_RECORD.match(path.name)),
+                     key=lambda path: step_level(STEP_RECORD.match(path.name)))
+    if not records:
+        raise PlotError(f"{folder}: no track_plus_N or track_minus_N record")
+    steps = dict(track.STEPS)
+    pairs = []
+    for path in records:
+        level = step_level(STEP_RECORD.match(path.name))
+        if level not in steps:
+            raise PlotError(f"{path}: the track bench has no step to {level:+.1f} FS")
+        clocks = steps[level]
+        try:
+            record = measure.read_columns(path, track.NAMES + track.PROBES)
+            time = record["time"]
+            release = measure.first_crossing(time, record["rst_n"], vdd / 2)
+            done = measure.first_crossing(time, record["cal_done"], vdd / 2, after=release)
+            rising = measure.crossings(time, record["clk"], vdd / 2)
+            instants = rising[rising > done]
+            if len(instants) < clocks:
+                raise PlotError(f"{path}: {len(instants)} of the step's {clocks} conversion clocks")
+            bits = measure.sample_bits(time, record["bs"], instants[:clocks], vdd / 2)
+            if level == track.STEPS[0][0]:
+                window = bits[track.FIRST_WINDOW[0] - 1:track.FIRST_WINDOW[1]]
+            else:
+                window = bits[clocks - track.LAST_CLOCKS:clocks]
+            pairs.append((level, measure.sinc3_mean(window)))
+        except measure.MeasureError as error:
+            raise PlotError(str(error)) from None
+    return pairs
+
+
 def read_bits(path):
     """Bitstream of a model run, from lines of 'clock bit' (or of the bit alone), as +-1."""
     path = Path(path)
@@ -212,6 +272,74 @@ def spectrum(values, rate=RATE, band=BAND):
         raise PlotError(str(error)) from None
     with np.errstate(divide="ignore"):
         return frequency[1:], 20 * np.log10(amplitude[1:]), tone, sndr
+
+
+# ----------------------------------------------------------------------------
+# inversion factors for the datasheet
+# ----------------------------------------------------------------------------
+INVERSION_COLUMNS = ("cell", "instance", "device", "type", "w_um", "l_um", "id_ua", "design_if", "condition",
+                     "measured_if", "forward_if", "saturated", "compared", "flagged")
+
+
+def inversion_rows(path):
+    """{cell: [(device, type, W/L, ID uA, design IF, measured IF, forward IF, note)]} of the inversion table."""
+    from inversion import FLAG_RATIO, OFF_RATIO, compact
+
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no inversion table")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != INVERSION_COLUMNS:
+            raise PlotError(f"{path}: expected the columns {', '.join(INVERSION_COLUMNS)}")
+        cells = {}
+        for number, row in enumerate(reader, start=2):
+            try:
+                width, length, current = float(row["w_um"]), float(row["l_um"]), float(row["id_ua"])
+                measured, forward = float(row["measured_if"]), float(row["forward_if"])
+                design = float(row["design_if"]) if row["design_if"] else None
+                saturated, compared, flagged = (bool(int(row[name])) for name in ("saturated", "compared", "flagged"))
+            except (TypeError, ValueError):
+                raise PlotError(f"{path}: line {number} is garbled") from None
+            if not all(map(math.isfinite, (width, length, current, measured, forward))) or length <= 0:
+                raise PlotError(f"{path}: line {number} holds a value that is not a finite size or figure")
+            notes = []
+            if flagged:
+                notes.append(f"beyond {FLAG_RATIO:g}x")
+            if compared and design and measured / design < OFF_RATIO:
+                notes.append("off at this point")
+            if not compared:
+                notes.append("not at this point")
+            if not saturated:
+                notes.append("triode")
+            if flagged and not saturated and design and 1 / FLAG_RATIO <= forward / design <= FLAG_RATIO:
+                notes.append(f"forward IF within {FLAG_RATIO:g}x")
+            design_text = row["condition"] if design is None else " ".join(filter(None, (f"{design:g}",
+                                                                                          row["condition"])))
+            cells.setdefault(row["cell"], []).append((row["device"], row["type"], f"{width:g} / {length:g}",
+                                                      f"{current:.3g}", design_text, compact(measured),
+                                                      compact(forward), ", ".join(notes)))
+    if not cells:
+        raise PlotError(f"{path}: no device")
+    return cells
+
+
+def inversion_rst(cells, order):
+    """An RST simple table of each cell, in the order given; every cell must be in the table."""
+    header = ("Device", "Type", "W / L (um)", "ID (uA)", "Design IF", "Measured IF", "Forward IF", "Note")
+    lines = []
+    for cell in order:
+        if cell not in cells:
+            raise PlotError(f"the inversion table holds no cell {cell}")
+        body = [header, *cells[cell]]
+        widths = [max(len(row[column]) for row in body) for column in range(len(header))]
+        rule = "   " + "  ".join("=" * width for width in widths)
+
+        def line(row):
+            return ("   " + "  ".join(text.ljust(width) for text, width in zip(row, widths))).rstrip()
+
+        lines += [f".. table:: {cell}", "", rule, line(header), rule] + [line(row) for row in body[1:]] + [rule, ""]
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -273,11 +401,20 @@ def plot_gain_swing(arguments):
 
 
 def plot_offset(arguments):
-    samples = residuals(read_points(arguments.run, arguments.bench))
+    points = read_points(arguments.run, arguments.bench)
+    samples = residuals(points)
     figure, (axis,) = new_figure()
     jitter = np.random.default_rng(1)
+    # with the drift, each corner shows the code held from 27 C beside the code found at the corner
+    shift = 0.2 if arguments.drift else 0.0
     for index, (corner, values) in enumerate(samples.items()):
-        axis.plot(index + jitter.uniform(-0.15, 0.15, len(values)), np.abs(values), "o", markersize=4)
+        axis.plot(index - shift + jitter.uniform(-0.12, 0.12, len(values)), np.abs(values), "o", markersize=4,
+                  color=f"C{index}", label="trimmed at the corner" if index == 0 and arguments.drift else None)
+    if arguments.drift:
+        for index, (corner, values) in enumerate(residuals(points, "residual_drift_uv").items()):
+            axis.plot(index + shift + jitter.uniform(-0.12, 0.12, len(values)), np.abs(values), "o", markersize=4,
+                      markerfacecolor="none", color=f"C{index}", label="code trimmed at 27 C" if index == 0 else None)
+        axis.legend(fontsize=8, loc="upper center")
     axis.set_xticks(range(len(samples)), [f"{corner}\n{len(values)} seeds" for corner, values in samples.items()])
     axis.set_xlim(-0.5, len(samples) - 0.5)
     draw_limits(axis, read_limits(arguments.config, f"{arguments.bench}.residual_uv"))
@@ -288,7 +425,19 @@ def plot_offset(arguments):
 
 
 def plot_transfer(arguments):
-    curves = transfer(read_points(arguments.run, arguments.bench))
+    if arguments.records:
+        supplies = read_supplies(arguments.config)
+        curves = {}
+        for run in arguments.records:
+            for corner, seed, _, folder in read_points(run, arguments.bench):
+                if seed or corner not in supplies:
+                    raise PlotError(f"{folder}: not a corner of {arguments.config}")
+                if corner in curves:
+                    raise PlotError(f"{folder}: a second run of corner {corner}")
+                curves[corner] = step_transfer(folder, supplies[corner])
+        curves = dict(sorted(curves.items(), key=lambda item: corner_key(item[0])))
+    else:
+        curves = transfer(read_points(arguments.run, arguments.bench))
     figure, (top, bottom) = new_figure(2)
     for corner, pairs in curves.items():
         level, mean = map(np.array, zip(*pairs))
@@ -325,6 +474,10 @@ def plot_spectrum(arguments):
                   bbox={"facecolor": "white", "edgecolor": "gray"})
     axis.set_title("Model output spectrum")
     save(figure, arguments.out)
+
+
+def print_inversion(arguments):
+    print(inversion_rst(inversion_rows(arguments.csv), arguments.cells), end="")
 
 
 def plot_layout(arguments):
@@ -384,10 +537,19 @@ def main(argv=None):
         command.add_argument("--bench", default=bench)
         command.add_argument("--out", required=True)
         actions[name] = action
+    commands.choices["offset"].add_argument("--drift", action="store_true",
+                                            help="also the residual at each corner with the code found at 27 C")
+    commands.choices["transfer"].add_argument("--records", nargs="+", metavar="RUN",
+                                              help="signoff output folders whose track runs hold a record of each "
+                                                   "DC step")
     command = commands.add_parser("spectrum")
     command.add_argument("--bits", required=True, help="model record of clock index and bit")
     command.add_argument("--out", required=True)
     actions["spectrum"] = plot_spectrum
+    command = commands.add_parser("inversion-table", help="RST tables of design against measured inversion factors")
+    command.add_argument("--csv", default="build/plots/inversion.csv")
+    command.add_argument("cells", nargs="+")
+    actions["inversion-table"] = print_inversion
     command = commands.add_parser("layout")
     command.add_argument("gds")
     command.add_argument("--out", required=True)

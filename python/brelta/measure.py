@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy import integrate, signal
+from scipy import signal
 
 
 class MeasureError(ValueError):
@@ -163,19 +163,31 @@ def sndr_db(values, rate, band, tone, spread=3):
 # ----------------------------------------------------------------------------
 # supply power
 # ----------------------------------------------------------------------------
+def window_mean(time, values, start, stop):
+    """Mean of a sampled quantity over [start, stop], by the trapezoid rule on the record's own points.
+
+    The kit cells draw their supply current in spikes of a nanosecond or less, which a resampling grid of a few
+    nanoseconds misses, so no point of the record is dropped.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the power window lies outside the record")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a supply record holds a value that is not finite")
+    inside = (time > start) & (time < stop)
+    instants = np.concatenate([[start], time[inside], [stop]])
+    samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(instants)) / 2 / (stop - start))
+
+
 def average_power(time, sources, start, stop):
     """Mean power delivered by supply sources over [start, stop].
 
     sources holds (voltage, branch current) pairs as ngspice writes them, where a source that delivers power
     shows a negative branch current.
     """
-    time = np.asarray(time, dtype=float)
     if not sources:
         raise MeasureError("no supply source")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError("the power window lies outside the record")
-    grid = np.linspace(start, stop, 20001)
-    total = np.zeros_like(grid)
-    for voltage, current in sources:
-        total += -np.interp(grid, time, voltage) * np.interp(grid, time, current)
-    return float(integrate.trapezoid(total, grid) / (stop - start))
+    total = sum(-np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float) for voltage, current in sources)
+    return window_mean(time, total, start, stop)

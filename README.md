@@ -79,16 +79,16 @@ On a fresh machine, with the tools above on the path, two commands do the whole 
     make main     # installs the Python packages, builds everything, then whole, track and model at typical
     make test     # installs the Python packages, then the Python tests (about 2 minutes)
 
-`make main` takes about an hour and a half on three threads. `make all` builds the schematic netlists (xschem), the
-controller (Yosys, then a SPICE netlist of kit cells and an Icarus image for co-simulation) and the layouts of
-OTA1 and the trim DAC (Magic). `make signoff` runs the whole sign-off, `make layout-rules` the project's own
+`make main` takes about an hour on four cores. `make all` builds the netlists of the drawn cells (xschem, then
+the estimated wire loads of 2 fF on every inner net and 5 fF on every port), the controller (Yosys, then a
+SPICE netlist of kit cells and an Icarus image for co-simulation) and the layouts of OTA1 and the trim DAC
+(Magic). `make signoff` runs the whole sign-off, `make layout-rules` the project's own
 check of two kit rules on both layouts, `make flow` the controller's OpenROAD flow, `make inversion` the table
-of inversion factors and `make plots` the datasheet plots.
+of inversion factors, `make power` the supply power of each block at tt and `make plots` the datasheet plots.
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells, written as SPICE subcircuits with the inversion factor and reason for every size |
-| xschem/ | their schematics and symbols, typed out by tools/netlist_to_schematic.py |
+| xschem/ | the leaf cells, drawn as xschem schematics with the inversion factor and reason of every device beside it; the trim DAC's ladder and the first integrator's Ci1 banks are typed out by the two scripts beside them |
 | spice/ | the levels above: integrator1, integrator2, brelta_core, brelta |
 | rtl/, synth/, cosim/ | the controller, its synthesis script and its co-simulation wrapper |
 | model/ | the real-number model, its testbench, the controller's bench and reset test |
@@ -96,9 +96,9 @@ of inversion factors and `make plots` the datasheet plots.
 | flow/ | the controller's OpenROAD flow configuration |
 | benches/ | ngspice decks and the scripts of the command benches |
 | python/brelta/ | measurements, the ideal loop, the model's fits and runs |
-| tools/ | generators (schematics, gate netlist, step cap), the kit-rule check, inversion factors, plots |
+| tools/ | generators (gate netlist, step cap, wire loads), the kit-rule check, inversion factors, plots |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| doc/ | design review, design failures, plots |
+| doc/ | datasheet, design review, design failures, plots |
 
 Areas: OTA1 49,920 um^2 (145.1 x 344.2 um), trim DAC 76,365 um^2 (165.5 x 461.4 um), controller 13,592 um^2
 routed; neither analog layout has been optimised for area. doc/plots holds their images.
