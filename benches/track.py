@@ -4,7 +4,6 @@
 # ============================================================================
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -19,10 +18,6 @@ FIRST_WINDOW = (21, 200)  # conversion clocks of the first step
 LAST_CLOCKS = 118  # window at the end of each later step
 NAMES = ["clk", "rst_n", "bs", "cal_done"] + [f"code{bit}" for bit in range(9, -1, -1)]
 PROBES = ["x1p", "x1n", "sump", "sumn", "vcmo", "vcmi"]
-
-# The first step and the two later ones run as two transients side by side, each after its own trim, so that
-# the bench takes about 380 clocks of time instead of 590.
-RUNS = {"track_first": STEPS[:1], "track_later": STEPS[1:]}
 
 
 def ends(steps):
@@ -64,14 +59,14 @@ def transient(name, steps, corner):
     }
 
 
-def later_windows(run, steps):
+def later_windows(result, steps, times):
     """The last LAST_CLOCKS conversion clocks of each step."""
     windows = []
-    for (level, _), end in zip(steps, run["times"]):
-        last = int(np.count_nonzero(run["instants"] <= end))
+    for (level, _), end in zip(steps, times):
+        last = int(np.count_nonzero(result["instants"] <= end))
         if last < LAST_CLOCKS:
             raise measure.MeasureError(f"the step to {level} FS holds only {last} clocks")
-        windows.append((run["bits"][last - LAST_CLOCKS:last], level))
+        windows.append((result["bits"][last - LAST_CLOCKS:last], level))
     return windows
 
 
@@ -116,32 +111,27 @@ def run():
         link.unlink()
     os.symlink(bench.ROOT / "build/cosim/cal_ctrl.vvp", link)
 
-    with ThreadPoolExecutor(len(RUNS)) as pool:
-        pending = {name: pool.submit(transient, name, steps, corner) for name, steps in RUNS.items()}
-        runs = {name: future.result() for name, future in pending.items()}
-    first, later = runs["track_first"], runs["track_later"]
+    result = transient("track", STEPS, corner)
 
     # windows: conversion clocks 21 to 200 of the first step, the last 118 of each later one
-    windows = [(first["bits"][FIRST_WINDOW[0] - 1:FIRST_WINDOW[1]], STEPS[0][0])]
-    windows += later_windows(later, RUNS["track_later"])
+    windows = [(result["bits"][FIRST_WINDOW[0] - 1:FIRST_WINDOW[1]], STEPS[0][0])]
+    windows += later_windows(result, STEPS[1:], result["times"][1:])
     figures = {"track_error_pct": measure.tracking_error_pct(windows)}
     for bits, level in windows:
         figures[f"error_{name_of(level)}_pct"] = abs(measure.sinc3_mean(bits) - level) * 100
         figures[f"mean_{name_of(level)}"] = measure.sinc3_mean(bits)
     figures["plain_mean_first"] = measure.plain_mean(windows[0][0])
-    figures["final_code"] = first["code"]
-    figures["final_code_later"] = later["code"]
-    figures |= bench.common_modes(first["record"]["time"], first["record"], first["instants"][[0, 20]], (1, 21))
-    for name, result in runs.items():
-        figures[f"seconds_per_clock_{name.removeprefix('track_')}"] = result["seconds"] / result["clocks"]
-    figures["cpu_minutes"] = sum(result["seconds"] for result in runs.values()) / 60
+    figures["final_code"] = result["code"]
+    figures |= bench.common_modes(result["record"]["time"], result["record"], result["instants"][[0, 20]], (1, 21))
+    figures["seconds_per_clock"] = result["seconds"] / result["clocks"]
+    figures["cpu_minutes"] = result["seconds"] / 60
 
     # the model, fitted at this corner, from reset on the first step with the transistors' trim code and no noise
     parameters, source = model_fit(corner)
     print(f"model parameters: {source}")
-    model_bits = model.agreement_bits(parameters, code=first["code"], inputs=STEPS[0][0], clocks=STEPS[0][1],
+    model_bits = model.agreement_bits(parameters, code=result["code"], inputs=STEPS[0][0], clocks=STEPS[0][1],
                                       folder=corner["folder"] / "agreement")
-    return figures | model.agreement(model_bits, first["bits"][:STEPS[0][1]])
+    return figures | model.agreement(model_bits, result["bits"][:STEPS[0][1]])
 
 
 if __name__ == "__main__":

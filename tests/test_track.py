@@ -59,7 +59,6 @@ def test_garbled_table_fails(tmp_path, own_fit):
 
 
 def test_steps_end_after_the_trim():
-    first, later = track.ends(track.RUNS["track_first"]), track.ends(track.RUNS["track_later"])
     start = track.bench.RELEASE + track.bench.TRIM_CLOCKS * track.bench.PERIOD
-    assert first == pytest.approx([start + 200 * track.bench.PERIOD])
-    assert later == pytest.approx([start + 140 * track.bench.PERIOD, start + 280 * track.bench.PERIOD])
+    periods = [200, 340, 480]
+    assert track.ends(track.STEPS) == pytest.approx([start + count * track.bench.PERIOD for count in periods])

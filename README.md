@@ -109,36 +109,38 @@ The two whole-circuit benches ramp VDD, release RST_N at 91 us (18 us after the 
 settled) and let the circuit trim itself. `whole` runs every block and the controller's kit cells as transistors
 (about 1,900 MOS); at tt it then converts +0.5 FS for 21 clocks and reads power, and at the other corners it
 stops once the trim code is held. `track` co-simulates the controller's gate netlist in Icarus through kit-cell
-buffers, applies +0.5 FS for 200 clocks and -0.7 FS and +0.7 FS for 140 clocks each, and compares the model,
-fitted at the same corner, over conversion clocks 21 to 200 of the first step.
+buffers and runs two transients side by side, each after its own trim: +0.5 FS for 200 clocks, and -0.7 FS then
++0.7 FS for 140 clocks each. It compares the model, fitted at the same corner, over conversion clocks 21 to 200
+of the first step, and takes that fit from the model bench of the same run when both ran on the same cells.
 
 Every transient with kit cells holds ngspice's time step near each clock edge (benches/step_cap.inc, design
-review DR-14): with it, and with Gear integration, chgtol 1e-15, trtol 4 and reltol 2e-3, whole ran to its end
-at tt and ss_cold. track runs with the default chgtol and trtol 7. Against reltol 1e-3, chgtol 1e-16 and trtol
-0.15, both settings move the phase generator's delays by at most 0.88 % at tt (phase_gen prints both).
+review DR-14). whole runs with Gear integration, chgtol 1e-15, trtol 4 and reltol 2e-3; with the default chgtol
+and trtol 7 it ran to its end at tt but stopped at ff_cold (doc/failures.rst, 6.7). track runs with the default
+chgtol and trtol 7. Against reltol 1e-3, chgtol 1e-16 and trtol 0.15, both settings move the phase generator's
+delays by at most 0.88 % at tt (phase_gen prints both).
 
-| Run (outside CI, one thread each) | Netlist | Result | CPU |
+The runs below were made outside CI, one thread each.
+
+| Run | Netlist | Result | CPU |
 |---|---|---|---|
 | whole at tt, every source, +0.5 FS for 21 clocks | extracted | 72 clocks, code 537, 26.3 uW | 86 min (44.6 s a clock) |
 | whole at ss_cold | extracted | 72 clocks, code 544 | 76 min (46.8 s a clock) |
 | whole at tt, default chgtol and trtol 7 | schematic | 72 clocks, code 538, 26.2 uW | 37 min (19.1 s a clock) |
-| track at tt, each DC step run on its own from power-up | schematic | code 538 in each; errors 0.025, 0.053 and 0.016 % of FS at +0.5, -0.7 and +0.7 FS; model agreement 1.11 % | 42 min for the +0.5 FS step (8.4 s a clock) |
-| track at ss_hot, the same | schematic | code 538; errors 0.015, 0.044 and 0.025 % of FS | 6.6 s a clock |
-| track at ss_cold, the same | schematic | code 544; errors 0.000, 0.028 and 0.009 % of FS | 6.8 s a clock |
-| track at ff_cold, the same | schematic | code 536; errors 0.011, 0.044 and 0.034 % of FS | 7.0 s a clock |
+| whole at ff_cold, default chgtol and trtol 7 | schematic | stopped at 173.9 us, 3 ns into a rising CLK edge | about 16 min |
+| track at tt, as in CI but with its own fit | schematic | code 538 in both runs; errors 0.025, 0.053 and 0.056 % of FS at +0.5, -0.7 and +0.7 FS; model agreement 1.11 % | 76 min (6.8 s a clock) and 8 min of fits |
+| track at ss_hot, ss_cold and ff_cold, each DC step run on its own from power-up | schematic | codes 538, 544 and 536; errors at most 0.044, 0.028 and 0.044 % of FS | 6.6 to 7.0 s a clock |
 | startup at tt, reltol 1e-3 | schematic | 50.6 us, as at reltol 2e-3 | not timed |
 
-CI cannot hold these runs at four corners. The extracted OTA1 has 338 device instances (one per finger)
-against 25 in its schematic, which made a deck of OTA1, the DAC, the bias and the phase generator 2.4 times
-slower per time point (177 against 73 s of CPU for the same 30 us), so brelta.toml keeps the schematic
-netlists and the extracted blocks are signed off in their own configurations. On the schematic, whole needs
-about 28 to 31 s of CPU a clock during the trim (116 clocks at tt, 98 elsewhere) and track about 8.5 s a clock over
-its 588 clocks plus 8 minutes of fits. CI gives whole 100 minutes, which holds it at all four corners, and
-track 30 minutes, which holds none, so track's rows stay on the list of open items with the results above.
+The extracted OTA1 has 338 device instances (one per finger) against 25 in its schematic, which made a deck of
+OTA1, the DAC, the bias and the phase generator 2.4 times slower per time point (177 against 73 s of CPU for the
+same 30 us), so brelta.toml keeps the schematic netlists and the extracted blocks are signed off in their own
+configurations.
 
-In whole at tt, about 155 of the 440 time points of a conversion clock fall within 10 ns of the rising CLK edge
-and 175 near the falling one, where the 5 ns clock ramp drives every kit cell through a slow input edge. A sharper clock
-edge, a sparser cap and fewer cell stages per edge are the next levers on cost.
+Measured on the first 150 us of track at tt, PSP103's evaluations take 80 % of the CPU time, and neither trtol
+(7 or 12), itl4 (10 to 100), abstol (1e-11) nor vntol (1e-5) changed the time points or iterations; a sparser
+step cap removed 10 % of the points and none of the time. About 85 of the 420 points of a clock fall in the 4 ns
+after each CLK edge crosses mid-supply, where the phase generator's chain switches, so fewer cell stages per edge
+remain the lever on cost.
 
 ## 5. CI
 
