@@ -228,7 +228,7 @@ redrawn with ``make plots``.
      - Netlist
    * - CI
      - ``signoff run signoff/brelta.toml`` on a clean clone (README, section 5), with every bench of the
-       specification. track stopped at its time limit at every corner in this run
+       specification
      - all four
      - schematic
    * - CI drawn
@@ -236,8 +236,8 @@ redrawn with ``make plots``.
      - all four
      - extracted
    * - Section 4
-     - Whole-circuit runs outside CI (README, section 4). track ran each DC step in its own deck from
-       power-up, with the windows of the track bench
+     - Whole-circuit runs outside CI (README, section 4). For the DC transfer plot, track ran each DC step in
+       its own deck from power-up, with the windows of the track bench
      - all four
      - schematic
    * - power
@@ -254,7 +254,7 @@ redrawn with ``make plots``.
 ----------
 
 The results at each corner are listed below. A blank cell is a corner that the row does not hold (power, the
-slewing case, the controller) or that was not run (the model's agreement outside tt). The schematic netlists
+slewing case, the controller). The schematic netlists
 carry estimated wire loads, and the extracted ones hold OTA1 and the trim DAC from their layouts (capacitance
 only). Model figures come from the real-number model, fitted at each corner from block benches on the schematic.
 
@@ -284,26 +284,26 @@ only). Model figures come from the real-number model, fitted at each corner from
      - >= 1
      - whole, CI, schematic
    * - Power, every source, clock running
-     - 26.2 uW
+     - 26.3 uW
      -
      -
      -
      - 40 uW
      - whole, CI, schematic
    * - DC tracking error, sinc3 windows, % of FS
-     - 0.053
-     - 0.044
-     - 0.028
-     - 0.044
+     - 0.025
+     - 0.025
+     - 0.031
+     - 0.016
      - 0.5 (tt), 1.0
-     - track, Section 4, schematic
+     - track, CI, schematic
    * - Model against transistors, plain means over conversion clocks 21 to 200 at +0.5 FS, % of FS
      - 1.11
-     -
-     -
-     -
+     - 1.11
+     - 1.11
+     - 0
      - 2
-     - track, Section 4, schematic and model
+     - track, CI, schematic and model
    * - Residual offset, worst of 20 seeds
      - 52.0 uV
      - 60.2 uV
@@ -389,17 +389,17 @@ only). Model figures come from the real-number model, fitted at each corner from
      - >= 0
      - cal_dac, CI, schematic (CI drawn, extracted, within 0.001 steps)
    * - SNDR at -6 dBFS, worst of two noise seeds
-     - 81.4 dB
-     - 82.0 dB
-     - 82.5 dB
-     - 82.5 dB
+     - 81.9 dB
+     - 81.5 dB
+     - 82.2 dB
+     - 82.7 dB
      - 80 dB
      - model, CI, model
    * - Largest error of the fitted charge gains
-     - 0.049 %
-     - 0.052 %
-     - 0.063 %
-     - 0.041 %
+     - 0.046 %
+     - 0.050 %
+     - 0.045 %
+     - 0.042 %
      - 1 %
      - model, CI, schematic
    * - Comparator decision for 1 mV
@@ -425,9 +425,7 @@ only). Model figures come from the real-number model, fitted at each corner from
      - flow, CI, slow and fast Liberty
 
 The stretch rows of the specification are a residual offset of 80 uV, which every corner meets, and a model SNDR
-of 86 dB, which no corner meets because the ideal loop with these coefficients reaches 84.7 dB. The DC tracking
-and model agreement rows were not judged in run CI, where track stopped at its budget of 30 minutes at every
-corner, so their figures come from the runs of section 4 of the README.
+of 86 dB, which no corner meets because the ideal loop with these coefficients reaches 84.7 dB.
 
 7. Power by block
 -----------------
@@ -487,10 +485,8 @@ so its power is negative.
      -
 
 The controller's kit cells are not in this bench. The whole bench, with every source and the controller on
-transistors, gives 26.2 uW (run CI), which leaves 0.1 uW for the controller and the bench's clock and reset
-drivers. In the power bench those drivers take 0.02 uW. Note that whole averages its power on a fixed grid of
-about 1,000 points a clock, which misses part of the kit cells' current spikes of a nanosecond or less, so the
-controller's share is an estimate.
+transistors, gives 26.3 uW (run CI), integrated over every time point as here, which leaves about 0.2 uW for the
+controller and the bench's clock and reset drivers. In the power bench those drivers take 0.02 uW.
 
 8. Offset and trim
 ------------------

@@ -58,9 +58,10 @@ The findings of the first round are listed below.
      - high
      - Two whole-circuit benches (whole on transistors, track with the controller co-simulated); at most 24 cell
        stages from a CLK edge; gap and lead delays each act on one edge only.
-     - Both benches print seconds_per_clock. Neither run has finished: about 1,000 points a clock at 40 ms
-       (whole) and 12 ms (track) a point, about three times the budgets, and the power-up transient stops with a
-       time step too small at a clock edge. Open, recorded in the README.
+     - Both benches print seconds_per_clock. In CI (README, section 5) both run to their ends at all four
+       corners: whole at 28.0 to 29.1 s of CPU a clock with the controller's kit cells, track at 6.5 to 7.0 s a
+       clock over its 577 clocks. CI took 89 minutes, under its limit of 120 and three times its aim, which
+       stays an open item.
    * - DR-6
      - A short triangular tracking window errs by up to 1 % of FS on the ideal loop.
      - high
@@ -172,8 +173,9 @@ the four corners. The findings and their state are listed below.
        all four corners (track_error_pct 0.053, 0.044, 0.028 and 0.044 at tt, ss_hot, ss_cold and ff_cold, 6.6 to
        8.4 s a clock); the startup deck ran to its end at tt under reltol 1e-3 with
        the same settling time (50.6 us). phase_gen prints the largest kit-cell delay error of the whole and track
-       settings against the strict ones: 0.88 % for both at tt. In CI, whole and startup ran to their ends at all four
-       corners; track cannot finish in CI (README, section 4).
+       settings against the strict ones: 0.88 % for both at tt. In CI, whole, track and startup ran to their ends
+       at all four corners (README, section 5). whole with track's options stopped 3 ns into a clock edge at
+       ff_cold, so it keeps chgtol 1e-15 and trtol 4.
    * - DR-15
      - The bias source had no compliance, and the t = 0 operating point fell back to a transient one.
      - IBIAS comes from a bench kit pMOS mirror on its own supply, which ramps with VDD.

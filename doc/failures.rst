@@ -192,12 +192,16 @@ runs at tt unless a corner is named.
     and still fails on time going back.
 
 6.6 track too long for CI
-    track ran its 588 clocks as one transient of about 83 CPU-minutes a corner, which CI could not hold
-    beside whole. Neither trtol (7 or 12), itl4 (10 to 100), abstol (1e-11) nor vntol (1e-5) changed its
-    time points or iterations at tt, and a sparser step cap took out 10 % of the points but none of the CPU
-    time, because PSP103's evaluations take 80 % of it and fall in the clock edges' transitions. track now
-    runs its first DC step and the two later ones as two transients side by side, each after its own trim,
-    and takes the model bench's fit at its corner when both ran on the same cells.
+    track ran its 588 clocks as one transient of about 83 CPU-minutes a corner, which CI stopped at 30 minutes.
+    Neither trtol (7 or 12), itl4 (10 to 100), abstol (1e-11) nor vntol (1e-5) changed its time points or
+    iterations at tt, and a sparser step cap took out 10 % of the points but none of the CPU time, because
+    PSP103's evaluations take 80 % of it and fall in the clock edges' transitions. The DC steps were then split
+    into two transients side by side, each after its own trim, but with four corners that put twelve ngspice
+    runs on CI's eight cores: whole and track slowed from 28 to 35 and from 6.8 to 9 s of CPU a clock, the small
+    benches waited behind them, and the CI run was on course for about 111 minutes when it was stopped. track is
+    one transient again, with a time-out of 110 minutes; it takes the model bench's fit at its corner when both
+    ran on the same cells, and the model bench's charge-transfer transient runs with track's options, which cut
+    it from 8 to 4.6 CPU-minutes at tt with the fitted gains within 0.003 %.
 
 6.7 Default charge tolerance in whole
     whole with the default chgtol and trtol 7, which track uses, ran to its end at tt at 19 s of CPU a clock,

@@ -33,9 +33,9 @@ outside CI.
 |---|---|---|---|---|---|---|
 | Trim time from reset release, clocks | 72 | 72 | 72 | 72 | 128 | whole, schematic |
 | Trim code (distance from its ends) | 538 (485) | 538 (485) | 544 (479) | 536 (487) | >= 1 | whole, schematic |
-| Power, every source, clock running | 26.2 uW | | | | 40 uW | whole, schematic |
-| DC tracking error, sinc3 windows, % of FS | 0.053 | 0.044 | 0.028 | 0.044 | 0.5 (tt), 1.0 | track, schematic (section 4) |
-| Model against transistors, plain means over clocks 21 to 200, % of FS | 1.11 | | | | 2 | track, schematic (section 4) |
+| Power, every source, clock running | 26.3 uW | | | | 40 uW | whole, schematic |
+| DC tracking error, sinc3 windows, % of FS | 0.025 | 0.025 | 0.031 | 0.016 | 0.5 (tt), 1.0 | track, schematic |
+| Model against transistors, plain means over clocks 21 to 200, % of FS | 1.11 | 1.11 | 1.11 | 0 | 2 | track, schematic, and model |
 | Residual offset, worst of 20 seeds | 52.0 uV | 60.2 uV | 52.7 uV | 34.0 uV | 150 uV | offset, schematic |
 | Decision gain of the trim, 20 seeds | 477 to 485 | 358 to 364 | 569 to 580 | 677 to 691 | | offset, schematic |
 | Trim codes, 20 seeds | 513 to 556 | 514 to 556 | 512 to 564 | 457 to 556 | 1 to 1022 | offset, schematic |
@@ -44,20 +44,19 @@ outside CI.
 | OTA1 DC gain | 70.5 dB | 67.4 dB | 72.8 dB | 73.1 dB | 60 dB | ota1 in signoff/ota_fc.toml, extracted |
 | OTA1 gain at the x1 peak of 0.7 FS (+-0.12 V a side) | 70.4 dB | 64.5 dB | 72.6 dB | 72.8 dB | 60 dB | ota1, schematic |
 | OTA1 input noise at 1 kHz, .noise | 90 | 103 | 77 | 75 nV/rtHz | 150 nV/rtHz | ota1, schematic |
-| Integrator 1 phase margin, differential / common mode | 80 / 95 | 82 / 95 | 81 / 98 | 78 / 96 deg | 60 / 45 deg | loop1, schematic |
+| Integrator 1 phase margin, differential / common mode | 80 / 95 | 81 / 94 | 80 / 98 | 78 / 96 deg | 60 / 45 deg | loop1, schematic |
 | Integrator 2 phase margin, differential / common mode | 85 / 90 | 90 / 90 | 92 / 91 | 82 / 90 deg | 60 / 45 deg | loop2, schematic |
 | Start-up, VDD at 90 % to bias and common modes settled | 50.6 us | 58.4 us | 54.5 us | 62.3 us | 100 us | startup, schematic |
 | Largest charge step, summing-node error | 0.86 mV | | 0.74 mV | | 1 mV | slew, schematic |
 | Least DAC redundancy, 20 mismatch samples | 0.123 | 0.143 | 0.125 | 0.094 steps | >= 0 | cal_dac, schematic |
 | Least DAC redundancy, no mismatch | 0.157 | 0.172 | 0.210 | 0.137 steps | >= 0 | cal_dac, schematic, and in signoff/cal_dac.toml, extracted |
-| Model SNDR at -6 dBFS, worst of two noise seeds | 81.4 dB | 82.0 dB | 82.5 dB | 82.5 dB | 80 dB | model, schematic fits |
+| Model SNDR at -6 dBFS, worst of two noise seeds | 81.9 dB | 81.5 dB | 82.2 dB | 82.7 dB | 80 dB | model, schematic fits |
 | Comparator decision for 1 mV | 2.6 ns | 4.3 ns | 3.8 ns | 1.6 ns | 200 ns | comparator, schematic |
-| Largest error of the fitted charge gains | 0.049 % | 0.052 % | 0.063 % | 0.041 % | 1 % | model, schematic |
+| Largest error of the fitted charge gains | 0.046 % | 0.050 % | 0.045 % | 0.042 % | 1 % | model, schematic |
 | Controller bench failures / unknown outputs after reset | 0 / 0 | | | | 0 / 0 | logic (no corners) |
 | Controller flow: violations, setup / hold slack | 0, 1752 / 0.091 ns | | | | 0, >= 0 | flow (slow and fast Liberty) |
 
-Blank cells are corners that the row does not hold (power, slewing, the controller) or that were not run (the
-model's agreement outside tt). Every figure of CI's run stands in its report (build/signoff/brelta/report.json).
+Blank cells are corners that the row does not hold (power, slewing, the controller). Every figure of CI's run stands in its report (build/signoff/brelta/report.json).
 The model's stretch row (86 dB) is missed at every corner, because the ideal loop reaches 84.7 dB. A trim made at
 27 C and held drifts to 179 uV at ff_cold, beyond the 150 uV that the trim at the corner itself reaches;
 the trim is made at power-up, at the temperature of use, so this drift is reported and not held by a row.
@@ -79,7 +78,7 @@ On a fresh machine, with the tools above on the path, two commands do the whole 
     make main     # installs the Python packages, builds everything, then whole, track and model at typical
     make test     # installs the Python packages, then the Python tests (about 2 minutes)
 
-`make main` takes about an hour on four cores. `make all` builds the netlists of the drawn cells (xschem, then
+`make main` takes about 70 minutes on three cores. `make all` builds the netlists of the drawn cells (xschem, then
 the estimated wire loads of 2 fF on every inner net and 5 fF on every port), the controller (Yosys, then a
 SPICE netlist of kit cells and an Icarus image for co-simulation) and the layouts of OTA1 and the trim DAC
 (Magic). `make signoff` runs the whole sign-off, `make layout-rules` the project's own
@@ -109,9 +108,9 @@ The two whole-circuit benches ramp VDD, release RST_N at 91 us (18 us after the 
 settled) and let the circuit trim itself. `whole` runs every block and the controller's kit cells as transistors
 (about 1,900 MOS); at tt it then converts +0.5 FS for 21 clocks and reads power, and at the other corners it
 stops once the trim code is held. `track` co-simulates the controller's gate netlist in Icarus through kit-cell
-buffers and runs two transients side by side, each after its own trim: +0.5 FS for 200 clocks, and -0.7 FS then
-+0.7 FS for 140 clocks each. It compares the model, fitted at the same corner, over conversion clocks 21 to 200
-of the first step, and takes that fit from the model bench of the same run when both ran on the same cells.
+buffers, applies +0.5 FS for 200 clocks and -0.7 FS and +0.7 FS for 140 clocks each, and compares the model,
+fitted at the same corner, over conversion clocks 21 to 200 of the first step. It takes that fit from the model
+bench of the same run when both ran on the same cells.
 
 Every transient with kit cells holds ngspice's time step near each clock edge (benches/step_cap.inc, design
 review DR-14). whole runs with Gear integration, chgtol 1e-15, trtol 4 and reltol 2e-3; with the default chgtol
@@ -127,7 +126,7 @@ The runs below were made outside CI, one thread each.
 | whole at ss_cold | extracted | 72 clocks, code 544 | 76 min (46.8 s a clock) |
 | whole at tt, default chgtol and trtol 7 | schematic | 72 clocks, code 538, 26.2 uW | 37 min (19.1 s a clock) |
 | whole at ff_cold, default chgtol and trtol 7 | schematic | stopped at 173.9 us, 3 ns into a rising CLK edge | about 16 min |
-| track at tt, as in CI but with its own fit | schematic | code 538 in both runs; errors 0.025, 0.053 and 0.056 % of FS at +0.5, -0.7 and +0.7 FS; model agreement 1.11 % | 76 min (6.8 s a clock) and 8 min of fits |
+| track at tt, +0.5 FS after one trim and -0.7 and +0.7 FS after another, side by side, with its own fit | schematic | code 538 in both runs; errors 0.025, 0.053 and 0.056 % of FS at +0.5, -0.7 and +0.7 FS; model agreement 1.11 % | 76 min (6.8 s a clock) and 8 min of fits |
 | track at ss_hot, ss_cold and ff_cold, each DC step run on its own from power-up | schematic | codes 538, 544 and 536; errors at most 0.044, 0.028 and 0.044 % of FS | 6.6 to 7.0 s a clock |
 | startup at tt, reltol 1e-3 | schematic | 50.6 us, as at reltol 2e-3 | not timed |
 
@@ -145,11 +144,16 @@ remain the lever on cost.
 ## 5. CI
 
 `.ci/run` installs numpy, scipy, matplotlib and pytest from PyPI (make and rsync from Debian where they are
-missing), checks for every tool it calls, builds everything from source, prints signoff/pending, runs `signoff
-run` on signoff/brelta.toml, signoff/ota_fc.toml and signoff/cal_dac.toml, the kit-rule check, and then `make
-test`. It passes with an empty HOME. CI aims at 30 minutes and may not pass 120. The last run, on a clean clone with an empty HOME on 8 cores, took
-4,852 s (81 minutes, 378 CPU-minutes): signoff/brelta.toml ended in SIGNOFF OPEN, with its spec group open on
-the three track rows of the open items (31 of 34 items passed, 4,005 s) and its three planted faults caught
-(750 s); signoff/ota_fc.toml and signoff/cal_dac.toml ended in SIGNOFF PASS (DRC, LVS, extraction, their rows
-and the planted layout fault); the kit-rule check found no violation, and the 159 tests passed. whole took
-about 31 s of CPU a clock at every corner and ran to its end at all four.
+missing), checks for every tool it calls, builds everything from source, prints signoff/pending and runs
+`signoff run` on signoff/brelta.toml. Beside it, it runs `signoff run` on signoff/ota_fc.toml and
+signoff/cal_dac.toml, the kit-rule check and `make test`. It passes with an empty HOME. CI aims at 30 minutes
+and may not pass 120.
+
+The last run, on a clean clone with an empty HOME on 8 cores, took 5,333 s (89 minutes). signoff/brelta.toml
+ended in SIGNOFF PASS: its spec group passed all 34 items (4,773 s), with whole, track and startup run to their
+ends at all four corners, and its three planted faults were caught (546 s). signoff/ota_fc.toml and
+signoff/cal_dac.toml ended in SIGNOFF PASS (DRC, LVS, extraction, their rows and the planted layout fault), the
+kit-rule check found no violation, and the 203 tests passed. In that run whole took 28.0 to 29.1 s of CPU a clock
+and track 6.5 to 7.0 s a clock (63 to 67 CPU-minutes a corner, with the model bench's fit). Nearly all of
+the time goes to the eight whole-circuit runs, which start once the 80 offset runs and the model bench have
+taken their turn; the rest of the benches run beside them.
