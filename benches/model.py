@@ -23,8 +23,7 @@ def cpu_seconds():
 def run():
     folder = bench.environment()["folder"]
     parameters, figures = fit.corner_fit()
-    (folder / "model_parameters.txt").write_text(
-        "".join(f"{name} = {value:.12g}\n" for name, value in parameters.items()))
+    model.write_parameters(folder / "model_parameters.txt", parameters)
     fitted = cpu_seconds()
 
     # -6 dBFS records, with noise at each seed and without

@@ -29,34 +29,34 @@ def ends(steps):
     return times
 
 
-def transient(name, steps, corner):
-    """One run of track.sp through the given steps; returns its sampled conversion clocks and CPU seconds."""
+def transient(corner):
+    """track.sp through its three steps; returns its sampled conversion clocks and CPU seconds."""
     vdd = corner["vdd"]
-    times = ends(steps)
-    levels = [level for level, _ in steps] + [steps[-1][0]] * (3 - len(steps))
-    # the PWL needs its change times in order, so a step that is not used changes after the end
-    changes = (times[:-1] + [times[-1] + 1.5e-6, times[-1] + 3e-6])[:2]
+    times = ends(STEPS)
     values = {"rst_release": bench.RELEASE, "stop_time": times[-1] + 2 * bench.PERIOD,
-              "step_time2": changes[0], "step_time3": changes[1], "clock_start": bench.CLOCK_START}
-    values |= {f"input{index + 1}": level * FULL_SCALE for index, level in enumerate(levels)}
+              "step_time2": times[0], "step_time3": times[1], "clock_start": bench.CLOCK_START}
+    values |= {f"input{index + 1}": level * FULL_SCALE for index, (level, _) in enumerate(STEPS)}
     body = bench.stimulus(["supplies.sp", "step_cap.inc", "ramp_cap.inc", "track.sp"], values)
-    body = body.replace(bench.TRANSIENT_OPTIONS, bench.TRACK_OPTIONS).replace("track.txt", f"{name}.txt")
-    title = f"tracking at {corner['corner']}, " + ", ".join(f"{level:+.1f} FS" for level, _ in steps)
-    _, seconds = bench.simulate(name, bench.deck(title, body, controller=False, levels=bench.LEVELS[:3],
-                                                 options=bench.TRACK_OPTIONS))
+    # hundreds of conversion clocks run with looser step control than whole (phase_gen prints its delay error)
+    body = body.replace(bench.TRANSIENT_OPTIONS, bench.TRACK_OPTIONS)
+    title = f"tracking at {corner['corner']}, " + ", ".join(f"{level:+.1f} FS" for level, _ in STEPS)
+    _, seconds = bench.simulate("track", bench.deck(title, body, controller=False, levels=bench.LEVELS[:3],
+                                                    options=bench.TRACK_OPTIONS))
 
-    record = measure.read_columns(corner["folder"] / f"{name}.txt", NAMES + PROBES)
+    record = measure.read_columns(corner["folder"] / "track.txt", NAMES + PROBES)
+    return conversion(record, vdd) | {"record": record, "times": times, "seconds": seconds,
+                                      "clocks": (record["time"][-1] - bench.CLOCK_START) / bench.PERIOD}
+
+
+def conversion(record, vdd):
+    """The conversion clocks after CAL_DONE, the bitstream sampled at them and the held trim code."""
     time = record["time"]
     release = measure.first_crossing(time, record["rst_n"], vdd / 2)
     done = measure.first_crossing(time, record["cal_done"], vdd / 2, after=release)
     rising = measure.crossings(time, record["clk"], vdd / 2)
     instants = rising[rising > done]
-    return {
-        "record": record, "instants": instants, "times": times, "seconds": seconds,
-        "bits": measure.sample_bits(time, record["bs"], instants, vdd / 2),
-        "code": measure.read_code(time, record, done + 2 * bench.PERIOD, vdd / 2),
-        "clocks": (time[-1] - bench.CLOCK_START) / bench.PERIOD,
-    }
+    return {"instants": instants, "bits": measure.sample_bits(time, record["bs"], instants, vdd / 2),
+            "code": measure.read_code(time, record, done + 2 * bench.PERIOD, vdd / 2)}
 
 
 def later_windows(result, steps, times):
@@ -78,7 +78,7 @@ def circuit(path):
 def model_fit(corner):
     """The model bench's fit at this corner when it ran on the same cells and header, else a fit of our own.
 
-    The fit takes about 8 CPU-minutes and signoff runs the model bench before track, so its result is reused.
+    The fit takes about 5 CPU-minutes and signoff runs the model bench before track, so its result is reused.
     """
     folder = corner["folder"]
     shared = folder.parents[1] / "model" / folder.name
@@ -86,16 +86,7 @@ def model_fit(corner):
                for name in (corner["netlist"].name, corner["header"].name))
     table = shared / "model_parameters.txt"
     if same and table.is_file():
-        parameters = {}
-        for line in table.read_text().splitlines():
-            name, equals, value = line.partition(" = ")
-            try:
-                parameters[name] = float(value) if equals else None
-            except ValueError:
-                parameters[name] = None
-            if parameters[name] is None:
-                raise measure.MeasureError(f"{table}: unreadable line '{line}'")
-        return parameters, str(table)
+        return model.read_parameters(table), str(table)
     parameters, _ = fit.corner_fit()
     return parameters, "own fit"
 
@@ -111,7 +102,7 @@ def run():
         link.unlink()
     os.symlink(bench.ROOT / "build/cosim/cal_ctrl.vvp", link)
 
-    result = transient("track", STEPS, corner)
+    result = transient(corner)
 
     # windows: conversion clocks 21 to 200 of the first step, the last 118 of each later one
     windows = [(result["bits"][FIRST_WINDOW[0] - 1:FIRST_WINDOW[1]], STEPS[0][0])]

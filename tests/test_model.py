@@ -193,3 +193,12 @@ def test_missing_or_broken_parameters_fail(tmp_path):
         model.run(ideal(swing1=-1.0), tmp_path, 10)
     with pytest.raises(BenchError):
         model.run(ideal(ota2_pole3=1.0), tmp_path, 10)
+
+
+def test_parameters_read_back_as_written(tmp_path):
+    parameters = {"b1": 0.124998630792, "ota_offset": -3.611095e-05, "inverse1_1": 3.1e-4}
+    model.write_parameters(tmp_path / "fit.txt", parameters)
+    assert model.read_parameters(tmp_path / "fit.txt") == pytest.approx(parameters, rel=1e-11)
+    (tmp_path / "bad.txt").write_text("b1 = 0.125\nc1 = nothing\n")
+    with pytest.raises(measure.MeasureError):
+        model.read_parameters(tmp_path / "bad.txt")

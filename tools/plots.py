@@ -215,15 +215,10 @@ def step_transfer(folder, vdd):
             raise PlotError(f"{path}: the track bench has no step to {level:+.1f} FS")
         clocks = steps[level]
         try:
-            record = measure.read_columns(path, track.NAMES + track.PROBES)
-            time = record["time"]
-            release = measure.first_crossing(time, record["rst_n"], vdd / 2)
-            done = measure.first_crossing(time, record["cal_done"], vdd / 2, after=release)
-            rising = measure.crossings(time, record["clk"], vdd / 2)
-            instants = rising[rising > done]
-            if len(instants) < clocks:
-                raise PlotError(f"{path}: {len(instants)} of the step's {clocks} conversion clocks")
-            bits = measure.sample_bits(time, record["bs"], instants[:clocks], vdd / 2)
+            converted = track.conversion(measure.read_columns(path, track.NAMES + track.PROBES), vdd)
+            if len(converted["bits"]) < clocks:
+                raise PlotError(f"{path}: {len(converted['bits'])} of the step's {clocks} conversion clocks")
+            bits = converted["bits"][:clocks]
             if level == track.STEPS[0][0]:
                 window = bits[track.FIRST_WINDOW[0] - 1:track.FIRST_WINDOW[1]]
             else:

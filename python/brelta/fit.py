@@ -574,10 +574,10 @@ def corner_fit():
     trip = comparator_trip(measure.read_columns(folder / "model_comparator.txt", COMPARATOR_NAMES))
 
     # clocked charge transfer and trim settling
-    # the analog core and phase generator that track runs, with track's options
     low = trim_pair(trim["ota_offset"], trim["weights"])
     body = fragment(["model_charge.sp", "step_cap.inc", "ramp_cap.inc"], {"clock_start": CLOCK_START}) + "\n" + charge_body(
         corner["vdd"], low)
+    # the analog core and phase generator that track runs, so track's options
     body = body.replace(bench.TRANSIENT_OPTIONS, bench.TRACK_OPTIONS)
     _, seconds["charge"] = bench.simulate("model_charge", bench.deck("model charge transfer", body,
                                                                      levels=bench.LEVELS[:3], controller=False,

@@ -60,6 +60,25 @@ def check(parameters):
     return values
 
 
+def write_parameters(path, parameters):
+    """The fitted parameters as 'name = value' lines, which the track bench reads back at the same corner."""
+    Path(path).write_text("".join(f"{name} = {value:.12g}\n" for name, value in parameters.items()))
+
+
+def read_parameters(path):
+    """Parameters written by write_parameters; a line that is not 'name = number' fails."""
+    parameters = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        try:
+            parameters[name] = float(value)
+        except ValueError:
+            equals = ""
+        if not equals or not name:
+            raise MeasureError(f"{path}: unreadable line '{line}'")
+    return parameters
+
+
 def compile_model(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
